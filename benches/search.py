@@ -1,0 +1,262 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# search.py    Whole circuit with trim_search in the loop
+# ==============================================================================
+"""Command bench: the seven-step search on the transistors, then a code sweep.
+
+Runs in SIGNOFF_DIR with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
+The first deck runs entropy_core from reset with trim_search co-simulated in
+Icarus until done and 32 cycles more. The second sweeps nine codes about the
+converged code, each from its own operating point, and takes the code of the
+longest resolution time as the swept peak.
+"""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
+PERIOD = 5e-9
+RESET_CYCLES = 2
+SEARCH_CYCLES = 126
+STREAM_CYCLES = 32
+SWEEP_HALF = 4
+VVP = ROOT / "build" / "rtl" / "trim_search.vvp"
+
+CORE_NODES = ["v(xcore.in_a)", "v(xcore.in_b)", "v(xcore.q)", "v(xcore.qb)",
+              "v(xcore.strobe)", "v(bit)", "v(clk)"]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def common_lines(header, netlist):
+    return f"""\
+.include {header}
+.include {netlist}
+.include {ROOT / 'ip' / 'entropy_core.spice'}
+.csparam vdd_cs = {{vdd}}
+
+Vdd    vdd    0 {{vdd}}
+Vclk   clk_g  0 pulse(0 {{vdd}} 1n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})
+Rclk   clk_g  clk_r 100
+Xclk   clk    clk_r vdd 0 sg13g2_buf_4
+Iref   vdd    iref 8u
+Rref   vdd    iref 10meg
+
+Xcore clk iref code0 code1 code2 code3 code4 code5 code6 bit bitb vdd 0 entropy_core
+"""
+
+
+STOP = (RESET_CYCLES + SEARCH_CYCLES + STREAM_CYCLES + 3) * PERIOD
+
+
+def loop_deck(header, netlist):
+    stop = STOP
+    nodes = " ".join(CORE_NODES + [f"v(lcode{k})" for k in range(7)] + ["v(done)"])
+    return f"""search loop: entropy_core with trim_search in the loop
+{common_lines(header, netlist)}
+* reset released on a falling clock edge
+Vrst   rst_n  0 pwl(0 0 {RESET_CYCLES * PERIOD + 3.5e-9:.4g} 0 {RESET_CYCLES * PERIOD + 3.55e-9:.4g} {{vdd}})
+Xlogic clk rst_n bit lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 lcode6 done vdd 0 trim_search_cosim
++ vvp="{VVP}"
+{''.join(f'Xb{k} code{k} lcode{k} vdd 0 sg13g2_buf_1{chr(10)}' for k in range(7))}
+.include {ROOT / 'benches' / 'lib' / 'trim_search_cosim.spice'}
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save {nodes}
+tran 5p {stop:.4g}
+wrdata loop.txt {nodes}
+.endc
+.end
+"""
+
+
+def sweep_deck(header, netlist, codes):
+    bits = "\n".join(
+        f"Vc{k} c{k}_g 0 {{vdd*(floor(code/{2 ** k}) - 2*floor(code/{2 ** (k + 1)}))}}\n"
+        f"Xb{k} code{k} c{k}_g vdd 0 sg13g2_buf_1" for k in range(7))
+    nodes = " ".join(CORE_NODES)
+    return f"""search sweep: codes about the converged code
+.param code = 64
+{common_lines(header, netlist)}
+{bits}
+Xload bit_q bit vdd 0 sg13g2_buf_1
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save {nodes}
+foreach codev {' '.join(str(code) for code in codes)}
+  alterparam code = $codev
+  reset
+  tran 2p 16n 10n
+  wrdata sweep_{{$codev}}.txt {nodes}
+  setplot const
+  destroy all
+end
+.endc
+.end
+"""
+
+
+def run_ngspice(deck_path, log_path):
+    with open(log_path, "w") as log:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                stdout=log, stderr=subprocess.STDOUT)
+    text = Path(log_path).read_text()
+    if result.returncode != 0 or "simulation(s) aborted" in text:
+        raise measure.MeasureError(f"ngspice failed on {deck_path.name}, see {log_path}")
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def clock_edges(time, clk, vdd):
+    return measure.crossings(time, clk, vdd / 2, "rise")
+
+
+def loop_figures(path, vdd, stop):
+    """Converged code, cycle of done and per-cycle capture of the stream."""
+    data = measure.read_wrdata(path, CORE_NODES + ["v(done)"] + [f"v(lcode{k})" for k in range(7)])
+    time = data["time"]
+    if time[-1] < 0.999 * stop:
+        raise measure.MeasureError(f"{path}: transient ended at {time[-1]:.4g} s of {stop:.4g} s")
+    edges = clock_edges(time, data["v(clk)"], vdd)
+    done_times = measure.crossings(time, data["v(done)"], vdd / 2, "rise")
+    if done_times.size == 0:
+        return {"done": False, "code": None, "search_cycles": None, "bits": [],
+                "good": 0, "faults": 1}
+    t_done = float(done_times[0])
+
+    def level_at(name, instant):
+        return float(measure.np.interp(instant, time, data[name]))
+
+    code = sum((level_at(f"v(lcode{k})", t_done + 1e-9) > vdd / 2) << k for k in range(7))
+    release = (RESET_CYCLES * PERIOD + 3.5e-9)
+    search_cycles = int(((edges > release) & (edges < t_done)).sum())
+
+    # stream: cycles whose clock edge follows done
+    after = edges[edges > t_done]
+    bits, good = [], 0
+    for start, sample in zip(after[:STREAM_CYCLES], after[1:STREAM_CYCLES + 1]):
+        captured, value = capture_ok(data, start, sample, vdd)
+        good += 1 if captured else 0
+        bits.append(value)
+    return {"done": True, "code": code, "search_cycles": search_cycles,
+            "bits": bits, "good": good, "faults": STREAM_CYCLES - good}
+
+
+def capture_ok(data, start, sample, vdd):
+    """One cycle: the latch resolves before the strobe rises, and the bit at
+    the next clock edge is at a valid level and agrees with the latch."""
+    time = data["time"]
+    try:
+        strobe_fall = measure.first_crossing(time, data["v(xcore.strobe)"], vdd / 2, "fall", start)
+        strobe_rise = measure.first_crossing(time, data["v(xcore.strobe)"], vdd / 2, "rise", strobe_fall)
+        t_res = measure.resolution_time(time, data["v(xcore.in_a)"], data["v(xcore.in_b)"],
+                                        data["v(xcore.q)"], data["v(xcore.qb)"], vdd,
+                                        start, strobe_rise)
+    except measure.MeasureError:
+        return False, None
+    if not math.isfinite(t_res) or strobe_rise > sample:
+        return False, None
+    decided = float(measure.np.interp(strobe_rise, time, data["v(xcore.qb)"]
+                                      - data["v(xcore.q)"])) > 0
+    level = float(measure.np.interp(sample - 20e-12, time, data["v(bit)"]))
+    if 0.1 * vdd < level < 0.9 * vdd:
+        return False, None
+    captured = level > vdd / 2
+    return captured == decided, int(captured)
+
+
+def sweep_figures(folder, codes, vdd):
+    """Resolution time and bit of each swept code, third cycle."""
+    table = {}
+    for code in codes:
+        data = measure.read_wrdata(folder / f"sweep_{code}.txt", CORE_NODES)
+        time = data["time"]
+        t_res = measure.resolution_time(time, data["v(xcore.in_a)"], data["v(xcore.in_b)"],
+                                        data["v(xcore.q)"], data["v(xcore.qb)"], vdd,
+                                        10.9e-9, 13.9e-9)
+        d = measure.skew(time, data["v(xcore.in_a)"], data["v(xcore.in_b)"], vdd, 10.9e-9)
+        table[code] = {"t_res": t_res, "d": d}
+    return table
+
+
+def swept_peak(table):
+    """Code of the longest resolution time; an unresolved code counts longest."""
+    if not table:
+        raise measure.MeasureError("no swept codes")
+    return max(sorted(table), key=lambda code: table[code]["t_res"])
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"search: environment incomplete ({error})", file=sys.stderr)
+        return 2
+    if not VVP.exists():
+        print(f"search: {VVP} is missing; run make rtl", file=sys.stderr)
+        return 2
+
+    try:
+        loop = folder / "loop.sp"
+        loop.write_text(loop_deck(header, netlist))
+        run_ngspice(loop, folder / "loop.log")
+        result = loop_figures(folder / "loop.txt", vdd, STOP)
+
+        if result["done"]:
+            center = result["code"]
+        else:
+            center = 64
+        codes = [code for code in range(center - SWEEP_HALF, center + SWEEP_HALF + 1)
+                 if 0 <= code <= 127]
+        sweep = folder / "sweep.sp"
+        sweep.write_text(sweep_deck(header, netlist, codes))
+        run_ngspice(sweep, folder / "sweep.log")
+        table = sweep_figures(folder, codes, vdd)
+        peak = swept_peak(table)
+    except measure.MeasureError as error:
+        print(f"search: {error}", file=sys.stderr)
+        return 1
+
+    for code in codes:
+        t_res = table[code]["t_res"]
+        shown = f"{t_res * 1e9:.4f} ns" if math.isfinite(t_res) else "unresolved"
+        print(f"sweep code {code}: D {table[code]['d'] * 1e12:+.2f} ps, t_res {shown}")
+    print("raw bits after the search: " + "".join(str(bit) for bit in result["bits"]
+                                                  if bit is not None))
+    if result["done"]:
+        print(f"converged_code = {result['code']}")
+        print(f"search_cycles = {result['search_cycles']}")
+        print(f"residual_codes = {abs(result['code'] - peak)}")
+    else:
+        print("search: done never rose", file=sys.stderr)
+    print(f"swept_peak_code = {peak}")
+    print(f"stream_faults = {result['faults']}")
+    print(f"raw_rate_mbps = {result['good'] / (STREAM_CYCLES * PERIOD) / 1e6:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
