@@ -27,6 +27,9 @@ SEARCH_CYCLES = 126
 STREAM_CYCLES = 32
 SWEEP_HALF = 4
 VVP = ROOT / "build" / "rtl" / "trim_search.vvp"
+VVP_LINK = "trim_search.vvp"          # ngspice lowercases model strings, so a local name
+HANG_LIMIT = 3600                     # seconds; a hung co-simulation is a failed run
+COSIM_ERRORS = ("Unable to open input file", "mismatched XSPICE", "can not be reused")
 
 CORE_NODES = ["v(xcore.in_a)", "v(xcore.in_b)", "v(xcore.q)", "v(xcore.qb)",
               "v(xcore.strobe)", "v(bit)", "v(clk)"]
@@ -62,10 +65,10 @@ def loop_deck(header, netlist):
     nodes = " ".join(CORE_NODES + [f"v(lcode{k})" for k in range(7)] + ["v(done)"])
     return f"""search loop: entropy_core with trim_search in the loop
 {common_lines(header, netlist)}
-* reset released on a falling clock edge
-Vrst   rst_n  0 pwl(0 0 {RESET_CYCLES * PERIOD + 3.5e-9:.4g} 0 {RESET_CYCLES * PERIOD + 3.55e-9:.4g} {{vdd}})
+* reset asserted by a falling edge, so Icarus sees it, and released on a falling clock edge
+Vrst   rst_n  0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.35n 0 {RESET_CYCLES * PERIOD + 3.5e-9:.4g} 0 {RESET_CYCLES * PERIOD + 3.55e-9:.4g} {{vdd}})
 Xlogic clk rst_n bit lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 lcode6 done vdd 0 trim_search_cosim
-+ vvp="{VVP}"
++ vvp="{VVP_LINK}"
 {''.join(f'Xb{k} code{k} lcode{k} vdd 0 sg13g2_buf_1{chr(10)}' for k in range(7))}
 .include {ROOT / 'benches' / 'lib' / 'trim_search_cosim.spice'}
 
@@ -111,12 +114,18 @@ end
 
 
 def run_ngspice(deck_path, log_path):
-    with open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                                stdout=log, stderr=subprocess.STDOUT)
+    try:
+        with open(log_path, "w") as log:
+            result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                    stdout=log, stderr=subprocess.STDOUT, timeout=HANG_LIMIT)
+    except subprocess.TimeoutExpired as error:
+        raise measure.MeasureError(f"ngspice hung on {deck_path.name}") from error
     text = Path(log_path).read_text()
     if result.returncode != 0 or "simulation(s) aborted" in text:
         raise measure.MeasureError(f"ngspice failed on {deck_path.name}, see {log_path}")
+    for marker in COSIM_ERRORS:
+        if marker in text:
+            raise measure.MeasureError(f"co-simulation failed on {deck_path.name}: {marker}")
 
 
 # ------------------------------------------------------------------------------
@@ -218,6 +227,11 @@ def main():
     if not VVP.exists():
         print(f"search: {VVP} is missing; run make rtl", file=sys.stderr)
         return 2
+
+    link = folder / VVP_LINK
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(VVP)
 
     try:
         loop = folder / "loop.sp"
