@@ -186,9 +186,11 @@ let strobe_to_bit_ns = sample_max*1e9
 let input_rise_ns    = input_time*1e9
 let strobe_rise_ns   = strobe_time*1e9
 let latch_energy_fj  = energy_sum/8*1e15
+let history_abs_ps   = abs(history_ps)
 
 echo "d_peak_ps = $&d_peak_ps"
 echo "history_ps = $&history_ps"
+echo "history_abs_ps = $&history_abs_ps"
 echo "bisection_step_ps = $&step_ps"
 echo "tau_ps = $&tau_ps"
 echo "t0_ns = $&t0_ns"

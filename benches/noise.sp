@@ -3,8 +3,9 @@ noise: noise-equivalent sigma of D, an estimate from .noise
 * noise.sp    Current noise of a starved stage over its ramp
 * ==============================================================================
 * A transient gives the ramp time, trip voltage and slew of stage A at
-* mid-code. The starved node is then held at the trip voltage through a sense
-* source, and .noise gives the current noise into it. The post script turns
+* mid-code. The starved node is then held midway down its ramp through a sense
+* source, where the tail is steered onto it, and .noise gives the current
+* noise into it. The post script turns
 * that into the sigma of D. Transient noise is not simulated.
 
 * ------------------------------------------------------------------------------
@@ -81,13 +82,14 @@ let ramp = t_trip - t_edge
 echo "ramp_s = $&ramp" > ramp.txt
 echo "v_trip = $&v_trip" >> ramp.txt
 echo "slew_v_per_s = $&slew" >> ramp.txt
-set trip = "$&v_trip"
+let v_mid = (vdd_cs + v_trip) / 2
+set ramp_mid = "$&v_mid"
 setplot const
 destroy all
 
 * current noise into the held node
 alterparam rhold = 1
-alterparam vhold = $trip
+alterparam vhold = $ramp_mid
 reset
 option sparse
 op

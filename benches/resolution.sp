@@ -56,16 +56,21 @@ save v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
 set half = "$&vdd_cs"
 echo "vdd = $half" > supply.txt
 echo "code bit" > codes.txt
+let ran = vector(128) * 0
+let bits = vector(128) * 0
 
 * ends of the range and mid-code
 foreach codev 0 64 127
   alterparam code = $codev
   reset
-  tran 2p 16n 10n
+  tran 10p 16n 10n
   wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
   meas tran vbit find v(bit) at=15.9n
   echo "$codev $&vbit" >> codes.txt
+  set bitv = "$&vbit"
   setplot const
+  let ran[$codev] = 1
+  let bits[$codev] = $bitv
   destroy all
 end
 
@@ -76,18 +81,24 @@ set step = 0
 while $step < 7
   let mid = floor(($lo + $hi) / 2)
   set codev = "$&mid"
-  alterparam code = $codev
-  reset
-  tran 2p 16n 10n
-  wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
-  meas tran vbit find v(bit) at=15.9n
-  echo "$codev $&vbit" >> codes.txt
-  if vbit > $half / 2
+  if ran[$codev] = 0
+    alterparam code = $codev
+    reset
+    tran 10p 16n 10n
+    wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
+    meas tran vbit find v(bit) at=15.9n
+    echo "$codev $&vbit" >> codes.txt
+    set bitv = "$&vbit"
+    setplot const
+    let ran[$codev] = 1
+    let bits[$codev] = $bitv
+  end
+  setplot const
+  if bits[$codev] > $half / 2
     set hi = $codev
   else
     set lo = $codev
   end
-  setplot const
   destroy all
   let next = $step + 1
   set step = "$&next"
@@ -101,12 +112,16 @@ set lastv = "$&last"
 while $codev <= $lastv
   if $codev >= 0
     if $codev <= 127
+     if ran[$codev] = 0
       alterparam code = $codev
       reset
-      tran 2p 16n 10n
+      tran 10p 16n 10n
       wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
       meas tran vbit find v(bit) at=15.9n
       echo "$codev $&vbit" >> codes.txt
+      setplot const
+      let ran[$codev] = 1
+     end
     end
   end
   setplot const

@@ -77,7 +77,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save {nodes}
-tran 5p {stop:.4g}
+tran 20p {stop:.4g}
 wrdata loop.txt {nodes}
 .endc
 .end
@@ -103,7 +103,7 @@ save {nodes}
 foreach codev {' '.join(str(code) for code in codes)}
   alterparam code = $codev
   reset
-  tran 2p 16n 10n
+  tran 10p 16n 10n
   wrdata sweep_{{$codev}}.txt {nodes}
   setplot const
   destroy all

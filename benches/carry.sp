@@ -1,0 +1,133 @@
+carry: delay difference at the major carries
+* ==============================================================================
+* carry.sp    Delay difference across the DAC carries
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+.param code   = 0
+.param period = 5n
+.csparam vdd_cs = {vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies, clock and bias current
+* ------------------------------------------------------------------------------
+Vdd    vdd    0      {vdd}
+Vclk   clk_g  0      pulse(0 {vdd} 0.5n 50p 50p {period/2-50p} {period})
+Rclk   clk_g  clk_r  100
+Xclk   clk    clk_r  vdd 0 sg13g2_buf_2
+Iref   vdd    iref   8u
+Rref   vdd    iref   10meg
+
+* Breakpoints every 10 ps from the third edge to the latest input rise hold the
+* time step there, because a free 20 ps step left up to 0.5 ps of noise on D.
+Vstep  guard  0      pulse(0 1m 10.55n 10p 10p 1f 20p 55)
+Rstep  guard  0      1k
+
+* ------------------------------------------------------------------------------
+* Code bits through kit cells
+* ------------------------------------------------------------------------------
+Vc0    c0_g   0      {vdd*(floor(code/1)  - 2*floor(code/2))}
+Vc1    c1_g   0      {vdd*(floor(code/2)  - 2*floor(code/4))}
+Vc2    c2_g   0      {vdd*(floor(code/4)  - 2*floor(code/8))}
+Vc3    c3_g   0      {vdd*(floor(code/8)  - 2*floor(code/16))}
+Vc4    c4_g   0      {vdd*(floor(code/16) - 2*floor(code/32))}
+Vc5    c5_g   0      {vdd*(floor(code/32) - 2*floor(code/64))}
+Vc6    c6_g   0      {vdd*(floor(code/64) - 2*floor(code/128))}
+Xb0    code0  c0_g   vdd 0 sg13g2_buf_1
+Xb1    code1  c1_g   vdd 0 sg13g2_buf_1
+Xb2    code2  c2_g   vdd 0 sg13g2_buf_1
+Xb3    code3  c3_g   vdd 0 sg13g2_buf_1
+Xb4    code4  c4_g   vdd 0 sg13g2_buf_1
+Xb5    code5  c5_g   vdd 0 sg13g2_buf_1
+Xb6    code6  c6_g   vdd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Trim path and its loads
+* ------------------------------------------------------------------------------
+Xsplit clk edge_a edge_b edge_s vdd 0 toggle_splitter
+Xbias  iref bias_n bias_dac bias_p vdd 0 bias_mirror
+Xdac   code0 code1 code2 code3 code4 code5 code6 bias_dac tail_a tail_b vdd 0 trim_dac
+Xpair  edge_a edge_b edge_s bias_n bias_p tail_a tail_b in_a in_b strobe vdd 0 delay_pair
+Xlatch in_a in_b q qb vdd 0 nand_latch
+
+* stand-in for the sense amplifier
+Xq1    q_n1   q      vdd 0 sg13g2_inv_1
+Xq2    q_n2   q      vdd 0 sg13g2_inv_1
+Xqb1   qb_n1  qb     vdd 0 sg13g2_inv_1
+Xqb2   qb_n2  qb     vdd 0 sg13g2_inv_1
+Xstr   str_n  strobe vdd 0 sg13g2_inv_2
+
+* wire loads as in the top level
+Cw_edge_a  edge_a   0 3f
+Cw_edge_b  edge_b   0 3f
+Cw_edge_s  edge_s   0 3f
+Cw_in_a    in_a     0 1.5f
+Cw_in_b    in_b     0 1.5f
+Cw_q       q        0 1.5f
+Cw_qb      qb       0 1.5f
+Cw_strobe  strobe   0 4.5f
+Cw_tail_a  tail_a   0 6f
+Cw_tail_b  tail_b   0 6f
+Cw_bias_n  bias_n   0 7.5f
+Cw_bias_d  bias_dac 0 7.5f
+Cw_bias_p  bias_p   0 7.5f
+
+.control
+save v(in_a) v(in_b)
+set supply = "$&vdd_cs"
+let half = $supply / 2
+let dpair = vector(2) * 0
+let steps = vector(4) * 0
+set slot = 0
+
+* ------------------------------------------------------------------------------
+* Carry pairs, each code from its own operating point
+* ------------------------------------------------------------------------------
+foreach pair 15 31 63 95
+  let upper = $pair + 1
+  set next = "$&upper"
+
+  alterparam code = $pair
+  reset
+  tran 20p 11.8n
+  meas tran ta when v(in_a)=half rise=3
+  meas tran tb when v(in_b)=half rise=3
+  let dpair[0] = (tb - ta) * 1e12
+  destroy all
+
+  alterparam code = $next
+  reset
+  tran 20p 11.8n
+  meas tran ta when v(in_a)=half rise=3
+  meas tran tb when v(in_b)=half rise=3
+  let dpair[1] = (tb - ta) * 1e12
+  destroy all
+
+  let steps[$slot] = dpair[1] - dpair[0]
+  let step = dpair[1] - dpair[0]
+  echo "carry_{$pair}_ps = $&step"
+  let following = $slot + 1
+  set slot = "$&following"
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+let carry_step_max_ps = vecmax(steps)
+let carry_step_min_ps = vecmin(steps)
+let carry_reversals = 0
+let index = 0
+while index < 4
+  if steps[index] <= 0
+    let carry_reversals = carry_reversals + 1
+  end
+  let index = index + 1
+end
+echo "carry_step_max_ps = $&carry_step_max_ps"
+echo "carry_step_min_ps = $&carry_step_min_ps"
+echo "carry_reversals = $&carry_reversals"
+.endc
+
+.end

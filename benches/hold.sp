@@ -1,0 +1,119 @@
+hold: delay difference after a code change inside one transient
+* ==============================================================================
+* hold.sp    DAC settling after 2 and 10 held cycles
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Parameters
+* ------------------------------------------------------------------------------
+.param code_from = 63
+.param code_to   = 64
+.param period    = 5n
+.param switch_at = {2*period + 0.5n}
+.csparam vdd_cs  = {vdd}
+
+* ------------------------------------------------------------------------------
+* Supplies, clock and bias current
+* ------------------------------------------------------------------------------
+Vdd    vdd    0      {vdd}
+Vclk   clk_g  0      pulse(0 {vdd} 0.5n 50p 50p {period/2-50p} {period})
+Rclk   clk_g  clk_r  100
+Xclk   clk    clk_r  vdd 0 sg13g2_buf_2
+Iref   vdd    iref   8u
+Rref   vdd    iref   10meg
+
+* Breakpoints every 10 ps across the two measured edges hold the time step
+* there, because a free 20 ps step left up to 0.5 ps of noise on D.
+Vstep2  guard2  0    pulse(0 1m 20.55n 10p 10p 1f 20p 55)
+Rstep2  guard2  0    1k
+Vstep10 guard10 0    pulse(0 1m 60.55n 10p 10p 1f 20p 55)
+Rstep10 guard10 0    1k
+
+* ------------------------------------------------------------------------------
+* Code bits through kit cells, switched on the third rising clock edge
+* ------------------------------------------------------------------------------
+.func bit(c, weight) {floor(c/weight) - 2*floor(c/(2*weight))}
+Vc0    c0_g   0      pwl(0 {vdd*bit(code_from,1)} {switch_at} {vdd*bit(code_from,1)} {switch_at+50p} {vdd*bit(code_to,1)})
+Vc1    c1_g   0      pwl(0 {vdd*bit(code_from,2)} {switch_at} {vdd*bit(code_from,2)} {switch_at+50p} {vdd*bit(code_to,2)})
+Vc2    c2_g   0      pwl(0 {vdd*bit(code_from,4)} {switch_at} {vdd*bit(code_from,4)} {switch_at+50p} {vdd*bit(code_to,4)})
+Vc3    c3_g   0      pwl(0 {vdd*bit(code_from,8)} {switch_at} {vdd*bit(code_from,8)} {switch_at+50p} {vdd*bit(code_to,8)})
+Vc4    c4_g   0      pwl(0 {vdd*bit(code_from,16)} {switch_at} {vdd*bit(code_from,16)} {switch_at+50p} {vdd*bit(code_to,16)})
+Vc5    c5_g   0      pwl(0 {vdd*bit(code_from,32)} {switch_at} {vdd*bit(code_from,32)} {switch_at+50p} {vdd*bit(code_to,32)})
+Vc6    c6_g   0      pwl(0 {vdd*bit(code_from,64)} {switch_at} {vdd*bit(code_from,64)} {switch_at+50p} {vdd*bit(code_to,64)})
+Xb0    code0  c0_g   vdd 0 sg13g2_buf_1
+Xb1    code1  c1_g   vdd 0 sg13g2_buf_1
+Xb2    code2  c2_g   vdd 0 sg13g2_buf_1
+Xb3    code3  c3_g   vdd 0 sg13g2_buf_1
+Xb4    code4  c4_g   vdd 0 sg13g2_buf_1
+Xb5    code5  c5_g   vdd 0 sg13g2_buf_1
+Xb6    code6  c6_g   vdd 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Trim path and its loads
+* ------------------------------------------------------------------------------
+Xsplit clk edge_a edge_b edge_s vdd 0 toggle_splitter
+Xbias  iref bias_n bias_dac bias_p vdd 0 bias_mirror
+Xdac   code0 code1 code2 code3 code4 code5 code6 bias_dac tail_a tail_b vdd 0 trim_dac
+Xpair  edge_a edge_b edge_s bias_n bias_p tail_a tail_b in_a in_b strobe vdd 0 delay_pair
+Xlatch in_a in_b q qb vdd 0 nand_latch
+
+* stand-in for the sense amplifier
+Xq1    q_n1   q      vdd 0 sg13g2_inv_1
+Xq2    q_n2   q      vdd 0 sg13g2_inv_1
+Xqb1   qb_n1  qb     vdd 0 sg13g2_inv_1
+Xqb2   qb_n2  qb     vdd 0 sg13g2_inv_1
+Xstr   str_n  strobe vdd 0 sg13g2_inv_2
+
+* wire loads as in the top level
+Cw_edge_a  edge_a   0 3f
+Cw_edge_b  edge_b   0 3f
+Cw_edge_s  edge_s   0 3f
+Cw_in_a    in_a     0 1.5f
+Cw_in_b    in_b     0 1.5f
+Cw_q       q        0 1.5f
+Cw_qb      qb       0 1.5f
+Cw_strobe  strobe   0 4.5f
+Cw_tail_a  tail_a   0 6f
+Cw_tail_b  tail_b   0 6f
+Cw_bias_n  bias_n   0 7.5f
+Cw_bias_d  bias_dac 0 7.5f
+Cw_bias_p  bias_p   0 7.5f
+
+.control
+save v(in_a) v(in_b)
+set supply = "$&vdd_cs"
+let half = $supply / 2
+let deltas = vector(3) * 0
+set slot = 0
+
+* ------------------------------------------------------------------------------
+* Code changes on the clock edge at 10.5 ns
+* ------------------------------------------------------------------------------
+* The edge at 10.5 ns still races with the old code. The edges two and ten
+* cycles later give D after a 2-cycle and a 10-cycle hold.
+foreach pair 31 63 95
+  let upper = $pair + 1
+  set target = "$&upper"
+  alterparam code_from = $pair
+  alterparam code_to = $target
+  reset
+  tran 20p 61.8n
+  meas tran ta2 when v(in_a)=half rise=5
+  meas tran tb2 when v(in_b)=half rise=5
+  meas tran ta10 when v(in_a)=half rise=13
+  meas tran tb10 when v(in_b)=half rise=13
+  let d2 = (tb2 - ta2) * 1e12
+  let d10 = (tb10 - ta10) * 1e12
+  let deltas[$slot] = abs(d2 - d10)
+  echo "hold_{$pair}_d2_ps = $&d2"
+  echo "hold_{$pair}_d10_ps = $&d10"
+  destroy all
+  let following = $slot + 1
+  set slot = "$&following"
+end
+
+let hold_delta_max_ps = vecmax(deltas)
+echo "hold_delta_max_ps = $&hold_delta_max_ps"
+.endc
+
+.end

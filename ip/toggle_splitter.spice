@@ -1,0 +1,31 @@
+* ==============================================================================
+* toggle_splitter.spice    Three matched buffer chains from the clock
+* ==============================================================================
+
+.subckt toggle_splitter clk edge_a edge_b edge_s vdd vss
+
+* ------------------------------------------------------------------------------
+* Chain A
+* ------------------------------------------------------------------------------
+XMa1n   split_a  clk      vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ small first stage, light clock load
+XMa1p   split_a  clk      vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ twice the NMOS, equal edges
+XMa2n   edge_a   split_a  vss      vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ fanout two, drives about 10 fF of tap load
+XMa2p   edge_a   split_a  vdd      vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ twice the NMOS
+
+* ------------------------------------------------------------------------------
+* Chain B
+* ------------------------------------------------------------------------------
+XMb1n   split_b  clk      vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ as chain A
+XMb1p   split_b  clk      vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ as chain A
+XMb2n   edge_b   split_b  vss      vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ as chain A
+XMb2p   edge_b   split_b  vdd      vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ as chain A
+
+* ------------------------------------------------------------------------------
+* Chain S
+* ------------------------------------------------------------------------------
+XMs1n   split_s  clk      vss      vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ as chain A
+XMs1p   split_s  clk      vdd      vdd sg13_lv_pmos w=1u   l=0.13u ng=1   $ as chain A
+XMs2n   edge_s   split_s  vss      vss sg13_lv_nmos w=1u   l=0.13u ng=1   $ as chain A
+XMs2p   edge_s   split_s  vdd      vdd sg13_lv_pmos w=2u   l=0.13u ng=1   $ as chain A
+
+.ends toggle_splitter
