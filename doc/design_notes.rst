@@ -54,6 +54,69 @@ is now NOR(stage S output, edge_s). It falls right after the clock edge, and
 equal dummy NOR inputs load edge_a and edge_b. The row precharge_lead holds
 the lead of the strobe fall over the earlier latch input.
 
+2.2 Pull-up too weak
+--------------------
+in_a fell 2.7 ns after the falling clock edge because a 1 um by 1 um PMOS
+diode gave too little source-gate voltage for a short pull-up (about 1.5 uA).
+The diode is made of long 0.5 um by 4 um fingers, and each pull-up source is
+1.2 um by 0.5 um.
+
+2.3 Pull-up switch on the supply side
+-------------------------------------
+With the switch between the supply and the PMOS source, the inner node fed
+charge into the starved node during the ramp. The switch sits on the node
+side of the source.
+
+2.4 Tail collapse while the edge is high
+----------------------------------------
+With the tail steered onto the node for the whole high phase, the node and the
+tail fell to about 0.15 V and the tail source and DAC sinks left saturation.
+An arming NAND of the edge and the stage output steers the tail back to the
+supply once the node trips, and a small NMOS holds the node low until the
+edge falls.
+
+2.5 Code-dependent shift through the tail capacitance
+-----------------------------------------------------
+Bit 0 reversed and the carries came out 11 to 17 ps. The tail moved 36 to
+60 mV as the steering switch left saturation near the trip point, and the DAC
+capacitance on the tail, which depends on the code, turned that move into a
+shift of D. A long cascode (4 um by 2 um) between the switch pair and tail_a
+holds the tail within 1 mV while the node ramps (``trim`` bench, tt).
+
+2.6 Carry error from unweighted switches
+----------------------------------------
+After the cascode the carries were still 0.2 ps off, because DAC switches of
+one size did not scale their drop and load with the bit. The switches are
+binary-weighted, so their parasitics grow linearly with the code.
+
+2.7 Strobe lead after the faster pull-up
+----------------------------------------
+Speeding up the pull-up cut the strobe lead to 91 ps. A slower pull-up gives
+at least 187 ps at the three corners (``trim`` bench).
+
+2.8 Numerical noise in D
+------------------------
+A free 20 ps time step left 0.3 to 0.5 ps of run-to-run noise in D, and
+step_max read 1.22 ps at ff_hot. The trim bench sets 10 ps breakpoints from the
+third clock edge until after the latest input rise. The guard was widened
+once after it ended before the input rise at ss_cold.
+
+2.9 Tail out of saturation and slow settling
+--------------------------------------------
+With the tail at 0.17 V the base current was 12.8 uA instead of 14.3 uA, and D
+after a 2-cycle hold differed from a 10-cycle hold by 2.76 ps at 31 to 32,
+because the internal nodes of the DAC stacks settled slowly. A stronger
+cascode bias puts the tail at 0.30 V at tt and 0.24 V at ss_cold, and the
+steering switches are 1 um wide. The mean step then rose to about 0.87 ps, so
+the DAC diode went from 22 to 24 stacks.
+
+2.10 Latch inputs later than planned
+------------------------------------
+The stage meets every trim and strobe row, but in_a rises 0.57 to 0.98 ns after
+the clock rather than the planned 0.40 ns, because the node slews more slowly
+with the cascode and arming logic on it. The strobe window and lead still hold
+(section 5 gives the figures).
+
 3 Logic and co-simulation
 =========================
 
