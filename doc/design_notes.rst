@@ -165,3 +165,49 @@ Only the output noise is used.
 The first peak fit kept a margin of 1e-9 inside its bracket, larger than the
 bracket of about 1 ps, so it failed on a peak below the midpoint. Its test with
 a peak at -0.61 ps found this. The margin is now a millionth of the bracket.
+
+5 Review runs
+=============
+
+5.1 Code settling
+-----------------
+``make hold`` runs the ``hold`` bench at the three corners. It switches the
+code through kit cells at a clock edge and compares D after a 2-cycle hold with
+D after a 10-cycle hold at 31 to 32, 63 to 64 and 95 to 96. The largest
+difference was 0.05 ps at tt, 0.05 ps at ss_cold and 0.06 ps at ff_hot,
+against 0.1 ps (schematic, ``signoff sim`` of the ``hold`` bench). The row
+code_settling holds it in CI.
+
+5.2 Carry steps under mismatch
+------------------------------
+Before the 30-seed rows existed, copies of the tt ``carry`` deck were run in
+plain ngspice with ``mos_tt_mismatch`` and seeds 11, 12 and 13. The carry
+steps lay between 0.61 and 0.87 ps with no reversal. A DAC unit is a stack of
+four 0.5 um by 15 um devices (30 um2 of gate), which gives about 0.96% current
+sigma per unit and 0.11 LSB (0.085 ps) of sigma on the 63 to 64 carry by hand.
+The DAC sinks hold 3810 um2 of gate. The rows carry_step and carry_monotonic
+run 30 fixed seeds at tt in CI.
+
+5.3 Unit against base current
+-----------------------------
+The ``bias`` bench gives a DAC unit of 21.26 nA and a base current of
+14.21 uA at tt, 20.46 nA and 13.95 uA at ss_cold, and 21.79 nA and 14.44 uA at
+ff_hot. The unit ratio lies 3.4% above the design ratio of 20/384 at tt and
+moves by -1.9% and +0.9% over the corners (schematic).
+
+5.4 CPU time at ss_cold
+-----------------------
+The CPU time of one run of each bench at ss_cold, on one thread, from
+``signoff sim``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - CPU time
+   * - trim
+     - 14 min 10 s
+   * - search
+     - 6 min 52 s
+   * - latch
+     - about 1 min 30 s

@@ -1,0 +1,100 @@
+=============================================
+Paired-Edge Entropy Source, Design Review
+=============================================
+
+The plan was reviewed before design by reviewers who had only the
+requirements and the plan, and a second reading of the plan added R9 and R10.
+Each finding is a failing case worked through by hand. The table below gives
+the case, its severity, the fix taken and the test or run that covers it. A
+row of the project's own configuration is named as ``BENCH.FIGURE``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A series starving NMOS of 25 um2 sits in triode at 0 V and holds about
+       190 fF of channel charge, which the starved node shares when the edge
+       rises, so the trim moves D by a few ps at most.
+     - blocks trim reach and every search row
+     - Current-steered stage: the tail source stays saturated and a
+       minimum-size switch pair steers its current from VDD to the starved
+       node.
+     - Row tail_swing (``trim.tail_swing_mv`` at most 50 mV) and the trim rows,
+       at tt, ss_cold and ff_hot.
+   * - R2
+     - The span was taken with the base current alone, but each side carries
+       the base current plus its share, which gives 39 ps at a 15% lower D0.
+     - blocks trim_reach_low and trim_reach_high
+     - Exact law in the budget, base current 14.4 uA, full scale 2.8 uA,
+       LSB set from the simulated dD/dI.
+     - ``trim`` bench at the three corners. The crossing at ff, 1.08 V and
+       105 C is not run yet and is listed in ``signoff/pending``.
+   * - R3
+     - A strobe replica at the same current as A and B fires together with the
+       latch reset, so the StrongARM evaluates while q and qb return high.
+     - blocks function_typical and function_corners
+     - Replica pull-up at twice the current, so the strobe leads the reset by
+       half the pull-up delay.
+     - Rows strobe_window (at least 2.1 ns) and strobe_lead (at least 0.1 ns)
+       from the ``resolution`` bench, at the three corners and over the 30
+       seeds. The sf and fs crossings are not run yet.
+   * - R4
+     - With the kit's mismatch the first plan's current sources, trip point
+       and PMOS outputs gave about 12 ps of peak offset against the 10 ps row.
+     - blocks peak_offset
+     - D0 cut to 280 ps, one shared tail gate, tails of 50 um2, half of the
+       node capacitance in the restoring gate.
+     - 30-seed run of peak_offset on the ``resolution`` bench at tt. The
+       per-group mismatch run of the delay pair is not run yet.
+   * - R5
+     - Per-side diodes put 0.5 pF on the bias gates and settled over 5 to
+       12 ns, so a sweep changing code every 10 ns read the carry as a
+       reversal.
+     - blocks trim_monotonic and trim_step
+     - DAC sinks add their current at the tail nodes, so no gate moves, and
+       each trim code starts from its own operating point.
+     - ``make hold``: 2-cycle against 10-cycle holds at 31 to 32, 63 to 64 and
+       95 to 96, results in the design notes.
+   * - R6
+     - A 1:1515 ratio of a narrow unit against a wide reference drifts with the
+       narrow-width term, giving 0.51 to 1.2 ps steps over corners.
+     - blocks trim_step and trim_reach
+     - Tail sources and DAC units from identical unit devices in whole-number
+       ratios.
+     - Row unit_ratio (``bias.unit_ratio_error_pct``) at the three corners.
+   * - R7
+     - 127 DAC cells with their own drivers put CI near 190 CPU minutes.
+     - degrades the 30-minute aim
+     - Seven binary sinks, one driver a bit, short runs per code.
+     - CPU time of each bench at ss_cold in the design notes, and the wall
+       time of a whole CI run.
+   * - R8
+     - The min-entropy assumed a residual of half a step, but the search can
+       end a whole step from the peak, where it falls to 0.25 bit.
+     - degrades min_entropy and noise_sigma
+     - Report the worst over peak positions across one step and over seeds.
+     - Waits for the real-number model, listed in ``signoff/pending``.
+   * - R9
+     - A strobe formed by inverting stage S falls about 30 ps after the latch
+       inputs rise, so the StrongARM precharges while the latch decides and its
+       kick, which depends on the previous bit, couples into q and qb.
+     - correlates successive bits, no locked row sees it
+     - Strobe = NOR(stage S output, edge_s), with equal dummy NOR inputs on
+       edge_a and edge_b, so precharge ends before the race.
+     - Row precharge_lead (``resolution.precharge_lead_ns`` at least 0.15 ns),
+       and history_ps of the ``latch`` bench (peak after a 1 against after a
+       0) at the three corners.
+   * - R10
+     - With 1% on the 64-unit sink the 63 to 64 carry step has a sigma of
+       0.9 LSB, so about 38% of parts exceed 1.0 ps and 13% step backwards,
+       while the trim bench runs without mismatch.
+     - blocks trim_step and trim_monotonic on real parts
+     - DAC units sized for a carry step sigma near 0.1 LSB.
+     - Rows carry_step and carry_monotonic on the ``carry`` bench, 30 fixed
+       seeds at tt.
