@@ -166,6 +166,21 @@ The first peak fit kept a margin of 1e-9 inside its bracket, larger than the
 bracket of about 1 ps, so it failed on a peak below the midpoint. Its test with
 a peak at -0.61 ps found this. The margin is now a millionth of the bracket.
 
+2.11 Peak offset over the limit
+-------------------------------
+The 30-seed run of the ``resolution`` bench at tt gave a sigma of 12.08 ps for
+the peak offset against the 10 ps limit (schematic, CI run of ``signoff run``).
+The seeds lay between -19 and +25 ps with a mean of 3.0 ps, inside the trim
+reach, so the search still finds the peak. The budget of 4.8 ps assumed a
+restoring inverter with half of the node capacitance in its gate, but the
+inverters are 0.3 um by 0.3 um NMOS and 1.2 um by 0.13 um PMOS, and the
+steering path added an arming NAND and an inverter of minimum devices whose
+delays enter D directly. Both are suspected, by hand estimate, and the
+per-group mismatch run that would separate them has not been run. Enlarging
+them raises the node capacitance, so the trim current must be retuned with
+them. This is the first recorded attempt at the row, which stays in
+``signoff/pending``.
+
 5 Review runs
 =============
 
@@ -210,4 +225,22 @@ The CPU time of one run of each bench at ss_cold, on one thread, from
    * - search
      - 6 min 52 s
    * - latch
-     - about 1 min 30 s
+     - 1 min 43 s
+   * - hold
+     - 1 min 15 s
+   * - carry
+     - 1 min 5 s
+   * - resolution
+     - 56 s
+   * - noise
+     - 9 s
+   * - strongarm
+     - 7 s
+   * - bias
+     - 2 s
+
+The trim and search figures come from ``signoff sim`` runs of one process.
+The others are the wall times of the runs at ss_cold within the CI run of
+``signoff run``, which ran eight simulations at a time on eight cores, so they
+are close to the CPU time of one thread. The whole CI run took about 21
+minutes, of which ``signoff run`` took 19.

@@ -50,8 +50,10 @@ row of the project's own configuration is named as ``BENCH.FIGURE``.
      - blocks peak_offset
      - D0 cut to 280 ps, one shared tail gate, tails of 50 um2, half of the
        node capacitance in the restoring gate.
-     - 30-seed run of peak_offset on the ``resolution`` bench at tt. The
-       per-group mismatch run of the delay pair is not run yet.
+     - 30-seed run of peak_offset on the ``resolution`` bench at tt. It gave
+       12.08 ps on the schematic, so the row is unmet and stands in
+       ``signoff/pending`` (design notes 2.11). The per-group mismatch run of
+       the delay pair is not run yet.
    * - R5
      - Per-side diodes put 0.5 pF on the bias gates and settled over 5 to
        12 ns, so a sweep changing code every 10 ns read the carry as a

@@ -33,7 +33,55 @@ The design works from 1.08 to 1.32 V and from -40 to 105 C.
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives the figures of the CI run of `signoff run
+signoff/entropy.toml` on the schematic, with estimated wire loads, at tt
+(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). No
+layout is drawn yet and no figure comes from an extracted layout or from the
+model, which is not built. The worst corner is given where a row holds at
+every corner.
+
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| trim_reach_low | at least 40 ps | 49.57 ps | tt | met |
+| trim_reach_high | at least 40 ps | 48.87 ps | tt | met |
+| trim_monotonic | 0 reversals | 0 | all corners | met |
+| trim_step | at most 1.0 ps | 0.91 ps | ff_hot | met |
+| peak_offset | sigma at most 10 ps | 12.08 ps | tt, 30 seeds | unmet, pending |
+| peak_near_zero | at most 1.0 ps | 0.0011 ps | ff_hot | met |
+| resolution_one_step | at most 2.0 ns | 0.665 ns | ss_cold | met |
+| search_residual | at most 2 codes | 0 | all corners | met |
+| function_typical | at least 200 Mb/s | 200 Mb/s | tt | met |
+| function_corners | 0 missed bits | 0 | all corners | met |
+| power | at most 250 uW | 158.7 uW | tt | met |
+| noise_sigma (stretch) | at least 0.5 ps | 2.39 ps, an estimate from .noise | ff_hot | met |
+| model_code, model_peak, model_convergence, min_entropy | | not measured | | model not built, pending |
+| logic_bench, logic_reset, flow rows | | not measured | | not built, pending |
+
+The project's own rows, from the same run, hold the design review's cases.
+
+| Row | Limit | Figure | Where |
+|---|---|---|---|
+| tail_swing | at most 50 mV | 16.4 mV | ss_cold |
+| strobe_window | at least 2.1 ns | 2.357 ns | ss_cold |
+| strobe_lead | at least 0.1 ns | 0.174 ns | ss_cold |
+| precharge_lead | at least 0.15 ns | 0.384 ns | ff_hot |
+| code_settling | at most 0.1 ps | 0.06 ps | ff_hot |
+| history | at most 0.05 ps | 0.005 ps | ss_cold |
+| bit_setup | at most 4.0 ns | 3.11 ns | ss_cold |
+| sampler_bits | 0 wrong | 0 | all corners |
+| unit_ratio | at most 5% | 4.33% | ff_hot |
+| carry_monotonic_nominal | 0 reversals | 0 | all corners |
+| carry_step | at most 1.0 ps | 0.91 ps | tt, 30 seeds |
+| carry_monotonic | 0 reversals | 0 | tt, 30 seeds |
+
+In the main run at tt the search converges to code 63, the swept peak, and
+every one of the 32 following bits is captured. The plots below come from the
+`search` bench at the three corners (schematic) and are written by
+`doc/plots.py`.
+
+![Resolution time against D](doc/resolution_curve.png)
+
+![Search and one cycle after it, tt](doc/search_tt.png)
 
 ## 3 Use
 
