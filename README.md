@@ -76,7 +76,7 @@ The project's own rows, from the same run, hold the design review's cases.
 
 In the main run at tt the search converges to code 63, the swept peak, and
 every one of the 32 following bits is captured. The plots below come from the
-`search` bench at the three corners (schematic) and are written by
+`signoff sim` runs of the `search` bench at the three corners (schematic) and are written by
 `doc/plots.py`.
 
 ![Resolution time against D](doc/resolution_curve.png)
