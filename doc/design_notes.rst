@@ -23,8 +23,8 @@ The ``latch`` bench gave history_ps = -0.081 at ss_cold. The precharge kick of
 the amplifier coupled through its internal nodes and input pair into q and qb
 (about -0.12 ps), and the floating stack nodes of the latch kept a memory of
 their own (+0.044 ps, seen with the strobe held low). Widening the
-amplifier's precharge devices to 1.0 um and keeping its input pair at 1.0 um
-brought history_ps to one bisection step (0.005 ps) at tt, ss_cold and ff_hot.
+amplifier's precharge devices of dp and dn to 1.0 um and returning its
+regenerative NMOS pair to 1.0 um brought history_ps to one bisection step (0.005 ps) at tt, ss_cold and ff_hot.
 The two effects balance rather than vanish, so the mismatch run must keep
 checking it. The strobe is also formed so that precharge ends before the
 latch inputs rise (section 2.1).
@@ -47,8 +47,9 @@ the skew directly with one trig/targ measurement.
 
 2.1 Strobe precharge during the race
 ------------------------------------
-A strobe formed by inverting stage S alone falls about 30 ps after the latch
-inputs rise, so the StrongARM starts its precharge while the latch decides,
+By the planned timing a strobe formed by inverting stage S alone falls about
+30 ps after the latch inputs rise (a hand figure, not simulated here), so the
+StrongARM starts its precharge while the latch decides,
 and each bit depends on the one before through the precharge kick. The strobe
 is now NOR(stage S output, edge_s). It falls right after the clock edge, and
 equal dummy NOR inputs load edge_a and edge_b. The row precharge_lead holds
@@ -112,10 +113,11 @@ the DAC diode went from 22 to 24 stacks.
 
 2.10 Latch inputs later than planned
 ------------------------------------
-The stage meets every trim and strobe row, but in_a rises 0.57 to 0.98 ns after
-the clock rather than the planned 0.40 ns, because the node slews more slowly
-with the cascode and arming logic on it. The strobe window and lead still hold
-(section 5 gives the figures).
+The stage meets every trim and strobe row, but in_a rises 0.61 ns after the
+clock at tt, 0.83 ns at ss_cold and 0.53 ns at ff_hot rather than the planned
+0.40 ns (schematic, ``search`` bench runs of ``signoff sim``, measured from the
+bench clock buffer's output). The node slews more slowly with the cascode and
+the arming logic on it. The strobe window and lead still hold.
 
 3 Logic and co-simulation
 =========================
