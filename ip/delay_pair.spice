@@ -5,97 +5,92 @@
 .subckt delay_pair edge_a edge_b edge_s bias_n bias_p tail_a tail_b in_a in_b strobe vdd vss
 
 * ------------------------------------------------------------------------------
-* Cascode bias
+* Cascode bias and rest rail
 * ------------------------------------------------------------------------------
+* The dump switches of all three stages return the tail current to one shared
+* rest rail, so the common node of each stage rests at a level that no device
+* of its own sets. A common-node rest level set by a per-side dump threshold
+* moved charge worth several ps between the sides.
 XMbp    cascode     bias_p      vdd         vdd sg13_lv_pmos w=2u    l=0.5u  ng=1   $ a few uA into the diode
-XMbn    cascode     cascode     vss         vss sg13_lv_nmos w=0.5u  l=2u    ng=1   $ weak diode, tail node near 0.3 V at tt and 0.24 V at ss_cold
+XMbn    cascode     cascode     vss         vss sg13_lv_nmos w=1u    l=2u    ng=1   $ lowered gate keeps the cascode saturated near the trip at ss_cold
+XMgp    rest_g      bias_p      vdd         vdd sg13_lv_pmos w=2u    l=0.5u  ng=1   $ feeds the two-diode stack
+XMg1    rest_g      rest_g      rest_m      vss sg13_lv_nmos w=1u    l=2u    ng=1   $ upper diode, long for a low current density
+XMg2    rest_m      rest_m      vss         vss sg13_lv_nmos w=1u    l=2u    ng=1   $ lower diode, as the upper
+XMf     vdd         rest_g      rest        vss sg13_lv_nmos w=8u    l=0.5u  ng=1   $ follower, carries the three tails at rest, rail near 0.62 V at tt
+XMcr    vdd         rest        vdd         vdd sg13_lv_pmos w=10u   l=5u    ng=1   $ 50 um2 gate decoupling, holds the rail while the dumps switch
 
 * ------------------------------------------------------------------------------
 * Stage A
 * ------------------------------------------------------------------------------
-* The tail is steered onto the node from the rising edge until the node trips,
-* then back to the supply, so the tail source and the DAC sinks never leave
-* saturation. The cascode keeps tail_a, which carries the code-dependent DAC
-* capacitance, still while the common node follows the ramp.
-XMta    tail_a      bias_n      vss         vss sg13_lv_nmos w=18u   l=15u   ng=36  $ 36 tail units at 400 nA
-XMka    common_a    cascode     tail_a      vss sg13_lv_nmos w=4u    l=2u    ng=1   $ long cascode, tail moves under 1 mV while the node ramps
-XMoa    starved_a   steer_a     common_a    vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ 1 um keeps the common node above the cascode at ss_cold
-XMda    vdd         steer_a_n   common_a    vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ equal to the steering switch
-XMga    starved_a   edge_a      pull_a      vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ small, its gate kick on the node stays small
-XMua    pull_a      bias_p      vdd         vdd sg13_lv_pmos w=1.2u  l=0.5u  ng=1   $ short, sets the fall delay and the strobe lead
+* The edge drives the race switch directly, so no gate delay of its own enters
+* D. The arm switch below it cuts the path once the stage output has risen,
+* and the second dump then takes the tail current back to the rest rail.
+XMta    tail_a      bias_n      vss         vss sg13_lv_nmos w=36u   l=15u   ng=72  $ 72 tail units at 400 nA, 28.8 uA for a steep ramp at the trip
+XMka    common_a    cascode     tail_a      vss sg13_lv_nmos w=8u    l=1u    ng=1   $ wide cascode, low overdrive leaves the tail source saturated
+XMoa    starved_a   edge_a      y_a         vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ race switch, wide for a fast turn-on and a small drop near the trip
+XMpa    y_a         mid_a       common_a    vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ arm, as wide as the race switch for a small drop
+XMda1   rest        edgen_a     common_a    vss sg13_lv_nmos w=3u    l=0.13u ng=1   $ dump while the edge is low, wide for a small drop from the rail
+XMda2   rest        restore_a   common_a    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ dump after the trip, small load on the restoring output
+XMian   edgen_a     edge_a      vss         vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ dump drive, turns the dump off just after the race switch is on
+XMiap   edgen_a     edge_a      vdd         vdd sg13_lv_pmos w=1u    l=0.13u ng=1   $ twice the NMOS
+XMga1   starved_a   edge_a      pull_a1     vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ small, its gate kick on the node stays small
+XMua1   pull_a1     bias_p      vdd         vdd sg13_lv_pmos w=2.4u  l=0.5u  ng=1   $ precharges the node to VDD well within the low phase
 XMha1   starved_a   restore_a   hold_a      vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ small, only holds the node after the trip
 XMha2   hold_a      edge_a      vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ small, releases the hold with the edge
-XMran   restore_a   starved_a   vss         vss sg13_lv_nmos w=0.3u  l=0.3u  ng=1   $ long NMOS, weak against the PMOS
-XMrap   restore_a   starved_a   vdd         vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1   $ four times the NMOS, trip near VDD/2
-XMman   mid_a       restore_a   vss         vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ light load on the restoring inverter
-XMmap   mid_a       restore_a   vdd         vdd sg13_lv_pmos w=1u    l=0.13u ng=1   $ light load on the restoring inverter
-XMqan   in_a        mid_a       vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ drives two latch gates and the wire
-XMqap   in_a        mid_a       vdd         vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ drives two latch gates and the wire
-
-XMaan1  arm_a_n     edge_a      arm_a       vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ minimum, arms on the edge until the trip
-XMaan2  arm_a       mid_a       vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ minimum
-XMaap1  arm_a_n     edge_a      vdd         vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ minimum
-XMaap2  arm_a_n     mid_a       vdd         vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ minimum
-XMsan   steer_a     arm_a_n     vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ drives one switch gate
-XMsap   steer_a     arm_a_n     vdd         vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1   $ drives one switch gate
-XMcan   steer_a_n   steer_a     vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ lags the steer gate, so both switches overlap
-XMcap   steer_a_n   steer_a     vdd         vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1   $ drives one switch gate
+XMran   restore_a   starved_a   vss         vss sg13_lv_nmos w=0.4u  l=0.3u  ng=1   $ 0.12 um2, trip near 0.47 V at tt
+XMrap   restore_a   starved_a   vdd         vdd sg13_lv_pmos w=2u    l=0.15u ng=1   $ 0.3 um2; a larger inverter raised the trip but its Miller load cost more
+XMman   mid_a       restore_a   vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ fast edge for the arm and the driver
+XMmap   mid_a       restore_a   vdd         vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ twice the NMOS
+XMqan   in_a        mid_a       vss         vss sg13_lv_nmos w=1.5u  l=0.13u ng=1   $ drives two latch gates and the wire
+XMqap   in_a        mid_a       vdd         vdd sg13_lv_pmos w=3u    l=0.13u ng=1   $ twice the NMOS
 
 * ------------------------------------------------------------------------------
 * Stage B
 * ------------------------------------------------------------------------------
-XMtb    tail_b      bias_n      vss         vss sg13_lv_nmos w=18u   l=15u   ng=36  $ as stage A
-XMkb    common_b    cascode     tail_b      vss sg13_lv_nmos w=4u    l=2u    ng=1   $ as stage A
-XMob    starved_b   steer_b     common_b    vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ as stage A
-XMdb    vdd         steer_b_n   common_b    vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ as stage A
-XMgb    starved_b   edge_b      pull_b      vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMub    pull_b      bias_p      vdd         vdd sg13_lv_pmos w=1.2u  l=0.5u  ng=1   $ as stage A
+XMtb    tail_b      bias_n      vss         vss sg13_lv_nmos w=36u   l=15u   ng=72  $ as stage A
+XMkb    common_b    cascode     tail_b      vss sg13_lv_nmos w=8u    l=1u    ng=1   $ as stage A
+XMob    starved_b   edge_b      y_b         vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A
+XMpb    y_b         mid_b       common_b    vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A
+XMdb1   rest        edgen_b     common_b    vss sg13_lv_nmos w=3u    l=0.13u ng=1   $ as stage A
+XMdb2   rest        restore_b   common_b    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ as stage A
+XMibn   edgen_b     edge_b      vss         vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ as stage A
+XMibp   edgen_b     edge_b      vdd         vdd sg13_lv_pmos w=1u    l=0.13u ng=1   $ as stage A
+XMgb1   starved_b   edge_b      pull_b1     vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ as stage A
+XMub1   pull_b1     bias_p      vdd         vdd sg13_lv_pmos w=2.4u  l=0.5u  ng=1   $ as stage A
 XMhb1   starved_b   restore_b   hold_b      vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
 XMhb2   hold_b      edge_b      vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMrbn   restore_b   starved_b   vss         vss sg13_lv_nmos w=0.3u  l=0.3u  ng=1   $ as stage A
-XMrbp   restore_b   starved_b   vdd         vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1   $ as stage A
-XMmbn   mid_b       restore_b   vss         vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ as stage A
-XMmbp   mid_b       restore_b   vdd         vdd sg13_lv_pmos w=1u    l=0.13u ng=1   $ as stage A
-XMqbn   in_b        mid_b       vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ as stage A
-XMqbp   in_b        mid_b       vdd         vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ as stage A
-
-XMabn1  arm_b_n     edge_b      arm_b       vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMabn2  arm_b       mid_b       vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMabp1  arm_b_n     edge_b      vdd         vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMabp2  arm_b_n     mid_b       vdd         vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMsbn   steer_b     arm_b_n     vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMsbp   steer_b     arm_b_n     vdd         vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1   $ as stage A
-XMcbn   steer_b_n   steer_b     vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMcbp   steer_b_n   steer_b     vdd         vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1   $ as stage A
+XMrbn   restore_b   starved_b   vss         vss sg13_lv_nmos w=0.4u  l=0.3u  ng=1   $ as stage A
+XMrbp   restore_b   starved_b   vdd         vdd sg13_lv_pmos w=2u    l=0.15u ng=1   $ as stage A
+XMmbn   mid_b       restore_b   vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ as stage A
+XMmbp   mid_b       restore_b   vdd         vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ as stage A
+XMqbn   in_b        mid_b       vss         vss sg13_lv_nmos w=1.5u  l=0.13u ng=1   $ as stage A
+XMqbp   in_b        mid_b       vdd         vdd sg13_lv_pmos w=3u    l=0.13u ng=1   $ as stage A
 
 * ------------------------------------------------------------------------------
 * Stage S
 * ------------------------------------------------------------------------------
-XMts    tail_s      bias_n      vss         vss sg13_lv_nmos w=18u   l=15u   ng=36  $ as stage A
-XMks    common_s    cascode     tail_s      vss sg13_lv_nmos w=4u    l=2u    ng=1   $ as stage A
-XMos    starved_s   steer_s     common_s    vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ as stage A
-XMds    vdd         steer_s_n   common_s    vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ as stage A
+* Only the pull-up timing of stage S matters, so its tail runs at half the
+* current of A and B.
+XMts    tail_s      bias_n      vss         vss sg13_lv_nmos w=18u   l=15u   ng=36  $ 36 tail units, half of A and B
+XMks    common_s    cascode     tail_s      vss sg13_lv_nmos w=8u    l=1u    ng=1   $ as stage A
+XMos    starved_s   edge_s      y_s         vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A
+XMps    y_s         mid_s       common_s    vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A
+XMds1   rest        edgen_s     common_s    vss sg13_lv_nmos w=3u    l=0.13u ng=1   $ as stage A
+XMds2   rest        restore_s   common_s    vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ as stage A
+XMisn   edgen_s     edge_s      vss         vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ as stage A
+XMisp   edgen_s     edge_s      vdd         vdd sg13_lv_pmos w=1u    l=0.13u ng=1   $ as stage A
 XMgs1   starved_s   edge_s      pull_s1     vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMus1   pull_s1     bias_p      vdd         vdd sg13_lv_pmos w=1.2u  l=0.5u  ng=1   $ as stage A
+XMus1   pull_s1     bias_p      vdd         vdd sg13_lv_pmos w=2.4u  l=0.5u  ng=1   $ as stage A
 XMgs2   starved_s   edge_s      pull_s2     vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ second pull-up, twice the current
-XMus2   pull_s2     bias_p      vdd         vdd sg13_lv_pmos w=1.2u  l=0.5u  ng=1   $ second pull-up, twice the current
+XMus2   pull_s2     bias_p      vdd         vdd sg13_lv_pmos w=2.4u  l=0.5u  ng=1   $ second pull-up, twice the current
 XMhs1   starved_s   restore_s   hold_s      vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
 XMhs2   hold_s      edge_s      vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMrsn   restore_s   starved_s   vss         vss sg13_lv_nmos w=0.3u  l=0.3u  ng=1   $ as stage A
-XMrsp   restore_s   starved_s   vdd         vdd sg13_lv_pmos w=1.2u  l=0.13u ng=1   $ as stage A
-XMmsn   mid_s       restore_s   vss         vss sg13_lv_nmos w=0.5u  l=0.13u ng=1   $ as stage A
-XMmsp   mid_s       restore_s   vdd         vdd sg13_lv_pmos w=1u    l=0.13u ng=1   $ as stage A
-XMqsn   out_s       mid_s       vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ as stage A
-XMqsp   out_s       mid_s       vdd         vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ as stage A
-
-XMasn1  arm_s_n     edge_s      arm_s       vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMasn2  arm_s       mid_s       vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMasp1  arm_s_n     edge_s      vdd         vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMasp2  arm_s_n     mid_s       vdd         vdd sg13_lv_pmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMssn   steer_s     arm_s_n     vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMssp   steer_s     arm_s_n     vdd         vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1   $ as stage A
-XMcsn   steer_s_n   steer_s     vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ as stage A
-XMcsp   steer_s_n   steer_s     vdd         vdd sg13_lv_pmos w=0.6u  l=0.13u ng=1   $ as stage A
+XMrsn   restore_s   starved_s   vss         vss sg13_lv_nmos w=0.4u  l=0.3u  ng=1   $ as stage A
+XMrsp   restore_s   starved_s   vdd         vdd sg13_lv_pmos w=2u    l=0.15u ng=1   $ as stage A
+XMmsn   mid_s       restore_s   vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ as stage A
+XMmsp   mid_s       restore_s   vdd         vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ as stage A
+XMqsn   out_s       mid_s       vss         vss sg13_lv_nmos w=1.5u  l=0.13u ng=1   $ as stage A
+XMqsp   out_s       mid_s       vdd         vdd sg13_lv_pmos w=3u    l=0.13u ng=1   $ as stage A
 
 * ------------------------------------------------------------------------------
 * Strobe

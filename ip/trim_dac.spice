@@ -7,37 +7,24 @@
 * ------------------------------------------------------------------------------
 * Sinks
 * ------------------------------------------------------------------------------
-* A unit is a stack of four tail units at bias_dac, and bit k holds 2^k units as
-* 2^k fingers of each stack device. One device per stack level keeps the
-* netlist at 28 sink devices and gives each bit one mismatch draw for its area.
-XMs0a   sink0    bias_dac s0b      vss sg13_lv_nmos w=0.5u l=15u  ng=1   $ bit 0, 1 unit
-XMs0b   s0b      bias_dac s0c      vss sg13_lv_nmos w=0.5u l=15u  ng=1   $ stack device 2
-XMs0c   s0c      bias_dac s0d      vss sg13_lv_nmos w=0.5u l=15u  ng=1   $ stack device 3
-XMs0d   s0d      bias_dac vss      vss sg13_lv_nmos w=0.5u l=15u  ng=1   $ stack device 4
-XMs1a   sink1    bias_dac s1b      vss sg13_lv_nmos w=1u   l=15u  ng=2   $ bit 1, 2 units
-XMs1b   s1b      bias_dac s1c      vss sg13_lv_nmos w=1u   l=15u  ng=2   $ stack device 2
-XMs1c   s1c      bias_dac s1d      vss sg13_lv_nmos w=1u   l=15u  ng=2   $ stack device 3
-XMs1d   s1d      bias_dac vss      vss sg13_lv_nmos w=1u   l=15u  ng=2   $ stack device 4
-XMs2a   sink2    bias_dac s2b      vss sg13_lv_nmos w=2u   l=15u  ng=4   $ bit 2, 4 units
-XMs2b   s2b      bias_dac s2c      vss sg13_lv_nmos w=2u   l=15u  ng=4   $ stack device 2
-XMs2c   s2c      bias_dac s2d      vss sg13_lv_nmos w=2u   l=15u  ng=4   $ stack device 3
-XMs2d   s2d      bias_dac vss      vss sg13_lv_nmos w=2u   l=15u  ng=4   $ stack device 4
-XMs3a   sink3    bias_dac s3b      vss sg13_lv_nmos w=4u   l=15u  ng=8   $ bit 3, 8 units
-XMs3b   s3b      bias_dac s3c      vss sg13_lv_nmos w=4u   l=15u  ng=8   $ stack device 2
-XMs3c   s3c      bias_dac s3d      vss sg13_lv_nmos w=4u   l=15u  ng=8   $ stack device 3
-XMs3d   s3d      bias_dac vss      vss sg13_lv_nmos w=4u   l=15u  ng=8   $ stack device 4
-XMs4a   sink4    bias_dac s4b      vss sg13_lv_nmos w=8u   l=15u  ng=16  $ bit 4, 16 units
-XMs4b   s4b      bias_dac s4c      vss sg13_lv_nmos w=8u   l=15u  ng=16  $ stack device 2
-XMs4c   s4c      bias_dac s4d      vss sg13_lv_nmos w=8u   l=15u  ng=16  $ stack device 3
-XMs4d   s4d      bias_dac vss      vss sg13_lv_nmos w=8u   l=15u  ng=16  $ stack device 4
-XMs5a   sink5    bias_dac s5b      vss sg13_lv_nmos w=16u  l=15u  ng=32  $ bit 5, 32 units
-XMs5b   s5b      bias_dac s5c      vss sg13_lv_nmos w=16u  l=15u  ng=32  $ stack device 2
-XMs5c   s5c      bias_dac s5d      vss sg13_lv_nmos w=16u  l=15u  ng=32  $ stack device 3
-XMs5d   s5d      bias_dac vss      vss sg13_lv_nmos w=16u  l=15u  ng=32  $ stack device 4
-XMs6a   sink6    bias_dac s6b      vss sg13_lv_nmos w=32u  l=15u  ng=64  $ bit 6, 64 units
-XMs6b   s6b      bias_dac s6c      vss sg13_lv_nmos w=32u  l=15u  ng=64  $ stack device 2
-XMs6c   s6c      bias_dac s6d      vss sg13_lv_nmos w=32u  l=15u  ng=64  $ stack device 3
-XMs6d   s6d      bias_dac vss      vss sg13_lv_nmos w=32u  l=15u  ng=64  $ stack device 4
+* A unit is two parallel stacks of two tail-unit devices at bias_dac, and bit k
+* holds 2^k units as 2^(k+1) fingers of each stack device. The two-high stack
+* keeps the sinks saturated at the 0.21 V tail of ss_cold with a unit of
+* 30 nA, and its 30 um2 of gate sets the carry-step spread.
+XMs0a   sink0    bias_dac s0b      vss sg13_lv_nmos w=1u    l=15u  ng=2   $ bit 0, 1 unit
+XMs0b   s0b      bias_dac vss      vss sg13_lv_nmos w=1u    l=15u  ng=2   $ stack device 2
+XMs1a   sink1    bias_dac s1b      vss sg13_lv_nmos w=2u    l=15u  ng=4   $ bit 1, 2 units
+XMs1b   s1b      bias_dac vss      vss sg13_lv_nmos w=2u    l=15u  ng=4   $ stack device 2
+XMs2a   sink2    bias_dac s2b      vss sg13_lv_nmos w=4u    l=15u  ng=8   $ bit 2, 4 units
+XMs2b   s2b      bias_dac vss      vss sg13_lv_nmos w=4u    l=15u  ng=8   $ stack device 2
+XMs3a   sink3    bias_dac s3b      vss sg13_lv_nmos w=8u    l=15u  ng=16  $ bit 3, 8 units
+XMs3b   s3b      bias_dac vss      vss sg13_lv_nmos w=8u    l=15u  ng=16  $ stack device 2
+XMs4a   sink4    bias_dac s4b      vss sg13_lv_nmos w=16u   l=15u  ng=32  $ bit 4, 16 units
+XMs4b   s4b      bias_dac vss      vss sg13_lv_nmos w=16u   l=15u  ng=32  $ stack device 2
+XMs5a   sink5    bias_dac s5b      vss sg13_lv_nmos w=32u   l=15u  ng=64  $ bit 5, 32 units
+XMs5b   s5b      bias_dac vss      vss sg13_lv_nmos w=32u   l=15u  ng=64  $ stack device 2
+XMs6a   sink6    bias_dac s6b      vss sg13_lv_nmos w=64u   l=15u  ng=128 $ bit 6, 64 units
+XMs6b   s6b      bias_dac vss      vss sg13_lv_nmos w=64u   l=15u  ng=128 $ stack device 2
 
 * ------------------------------------------------------------------------------
 * Complement drivers

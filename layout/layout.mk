@@ -1,0 +1,22 @@
+# ==============================================================================
+# layout.mk    Drawn blocks, their own rule checks and the plot
+# ==============================================================================
+
+PYTHON_EXE  ?= python3
+LAYOUT_GDS  := build/gds/nand_latch.gds
+
+.PHONY: layout layout-rules layout-plot
+
+layout: $(LAYOUT_GDS)
+
+# Each drawing gets its own TMPDIR, because the PCell import writes a fixed
+# file name there.
+build/gds/%.gds: layout/%.py layout/cells.py
+	@mkdir -p $(@D)
+	@scratch=$$(mktemp -d) && TMPDIR=$$scratch $(PYTHON_EXE) $< $@; status=$$?; rm -rf $$scratch; exit $$status
+
+layout-rules: layout
+	$(PYTHON) layout/rules.py build/gds/*.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/nand_latch.gds doc/layout_nand_latch.png
