@@ -11,11 +11,11 @@
 * rest rail, so the common node of each stage rests at a level that no device
 * of its own sets. A common-node rest level set by a per-side dump threshold
 * moved charge worth several ps between the sides.
-XMbp    cascode     bias_p      vdd         vdd sg13_lv_pmos w=2u    l=0.5u  ng=1   $ a few uA into the diode
-XMbn    cascode     cascode     vss         vss sg13_lv_nmos w=1u    l=2u    ng=1   $ lowered gate keeps the cascode saturated near the trip at ss_cold
-XMgp    rest_g      bias_p      vdd         vdd sg13_lv_pmos w=2u    l=0.5u  ng=1   $ feeds the two-diode stack
-XMg1    rest_g      rest_g      rest_m      vss sg13_lv_nmos w=1u    l=2u    ng=1   $ upper diode, long for a low current density
-XMg2    rest_m      rest_m      vss         vss sg13_lv_nmos w=1u    l=2u    ng=1   $ lower diode, as the upper
+XMbp    cascode     bias_p      vdd         vdd sg13_lv_pmos w=1u    l=2u    ng=1   $ about 1 uA into the diode
+XMbn    cascode     cascode     vss         vss sg13_lv_nmos w=0.5u  l=8u    ng=1   $ lowered gate keeps the cascode saturated near the trip at ss_cold
+XMgp    rest_g      bias_p      vdd         vdd sg13_lv_pmos w=1u    l=2u    ng=1   $ about 1 uA into the two-diode stack
+XMg1    rest_g      rest_g      rest_m      vss sg13_lv_nmos w=0.5u  l=8u    ng=1   $ upper diode, long for a low current density
+XMg2    rest_m      rest_m      vss         vss sg13_lv_nmos w=0.5u  l=8u    ng=1   $ lower diode, as the upper
 XMf     vdd         rest_g      rest        vss sg13_lv_nmos w=8u    l=0.5u  ng=1   $ follower, carries the three tails at rest, rail near 0.62 V at tt
 XMcr    vdd         rest        vdd         vdd sg13_lv_pmos w=10u   l=5u    ng=1   $ 50 um2 gate decoupling, holds the rail while the dumps switch
 
@@ -69,9 +69,9 @@ XMqbp   in_b        mid_b       vdd         vdd sg13_lv_pmos w=3u    l=0.13u ng=
 * ------------------------------------------------------------------------------
 * Stage S
 * ------------------------------------------------------------------------------
-* Only the pull-up timing of stage S matters, so its tail runs at half the
-* current of A and B.
-XMts    tail_s      bias_n      vss         vss sg13_lv_nmos w=18u   l=15u   ng=36  $ 36 tail units, half of A and B
+* Only the pull-up timing of stage S matters, so its tail runs at a quarter
+* of the current of A and B.
+XMts    tail_s      bias_n      vss         vss sg13_lv_nmos w=9u    l=15u   ng=18  $ 18 tail units, discharges stage S well before the clock falls
 XMks    common_s    cascode     tail_s      vss sg13_lv_nmos w=8u    l=1u    ng=1   $ as stage A
 XMos    starved_s   edge_s      y_s         vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A
 XMps    y_s         mid_s       common_s    vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A

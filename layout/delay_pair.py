@@ -17,17 +17,19 @@ ROOT = Path(__file__).resolve().parents[1]
 # ------------------------------------------------------------------------------
 # Floorplan (um)
 # ------------------------------------------------------------------------------
-# Stage A sits left of x = 0, stage B is its mirror image and stage S, with the
-# shared bias devices, lies between them, so it borders both alike. Under each
-# stage an NMOS row and a PMOS row face four Metal2 channels: NMOS diffusion
-# below its row, NMOS gates above it, PMOS gates below the PMOS row and PMOS
-# diffusion above it. Each net holds one track in each channel it uses, and a
-# Metal3 column joins its tracks. The tail array lies below, the decoupling
-# PMOS on top.
+# Stage A sits left of x = 0 and stage B is its mirror image, so each borders
+# the other and the cell edge alike. Stage S and the shared bias devices form
+# a second strip above them, which borders both stages along their whole
+# width. In each strip an NMOS row and a PMOS row face four Metal2 channels:
+# NMOS diffusion below its row, NMOS gates above it, PMOS gates below the PMOS
+# row and PMOS diffusion above it. Each net holds one track in each channel it
+# uses, and a Metal3 column joins its tracks. The tail array lies below both
+# strips, the decoupling PMOS on top.
 
 PITCH      = 0.42    # tracks and columns, Mn.a plus Mn.b
 DEVICE_GAP = 0.26    # Activ to Activ in a row, strips 0.56 apart
-BLOCK_GAP  = 1.00    # between the dummies of neighbouring stages
+BLOCK_GAP  = 1.00    # between the dummies of stages A and B
+STRIP_GAP  = 0.80    # ntap Activ of the stage strip to the ptap Activ of the strip above
 TRACK_EDGE = 0.45    # outermost track centre to its row or rail
 PAD_RISE   = 0.37    # gate contact centre beyond the tallest Activ
 TIE_HEIGHT = 0.78    # ptap1 minimum
@@ -37,6 +39,8 @@ WELL_SPACE = 0.65    # ntap Activ to PMOS Activ, clear of the PMOS pSD
 MIN_TRACK  = 0.80    # Mn.d area on a 0.2 um track
 RAIL_PAD   = (0.29, 0.50)   # Mn.d area on a lone via pad
 BAR_LINE   = 0.22    # Metal1 over a gate bar, V1.c beside a via
+GATE_GAP   = 0.25    # extra between the NMOS and PMOS gate channels, whose drops meet head on (M1.b)
+DROP       = 0.21    # gate drops as wide as the via pad, which leaves no notch (M1.b) by the contact
 
 SHARED = {"ND": ["rest"], "NG": ["cascode"], "PG": ["bias_p"], "PD": []}
 
@@ -44,91 +48,90 @@ SHARED = {"ND": ["rest"], "NG": ["cascode"], "PG": ["bias_p"], "PD": []}
 # Stage devices, left (outer) to right, with their strips left to right
 # ------------------------------------------------------------------------------
 # {s} is the stage letter and {out} the stage output: in_a and in_b drive the
-# latch, out_s drives the strobe NOR.
+# latch, out_s drives the strobe NOR. A PMOS is centred on the NMOS that it
+# stands over where the row leaves room, which keeps starved, restore and mid
+# short across the two rows.
 
-#   device       w      l     ng  gate          strips
+#   device       w      l     ng  gate           strips
 STAGE_NMOS = [
-    ("XMk{s}",   4.0,   1.0,  1,  "cascode",    "tail_{s} common_{s}"),     # cascode
-    ("XMd{s}1",  3.0,   0.13, 1,  "edgen_{s}",  "common_{s} rest"),         # dump while the edge is low
-    ("XMd{s}2",  0.5,   0.13, 1,  "restore_{s}", "rest common_{s}"),        # dump after the trip
-    ("XMp{s}",   2.0,   0.13, 1,  "mid_{s}",    "common_{s} y_{s}"),        # arm
-    ("XMo{s}",   2.0,   0.13, 1,  "edge_{s}",   "y_{s} starved_{s}"),       # race switch
-    ("XMh{s}1",  0.3,   0.13, 1,  "restore_{s}", "starved_{s} hold_{s}"),   # hold
-    ("XMh{s}2",  0.3,   0.13, 1,  "edge_{s}",   "hold_{s} vss"),            # hold release
-    ("XMi{s}n",  0.5,   0.13, 1,  "edge_{s}",   "vss edgen_{s}"),           # dump drive
-    ("XMr{s}n",  0.4,   0.3,  1,  "starved_{s}", "vss restore_{s}"),        # restoring inverter
-    ("XMm{s}n",  1.0,   0.13, 1,  "restore_{s}", "vss mid_{s}"),            # mid inverter
-    ("XMq{s}n",  1.5,   0.13, 1,  "mid_{s}",    "vss {out}"),               # driver
+    ("XMk{s}",   8.0,   1.0,  4,  "cascode",     "tail_{s} common_{s} tail_{s} common_{s} tail_{s}"),  # cascode, four 2 um fingers
+    ("XMd{s}1",  3.0,   0.13, 2,  "edgen_{s}",   "rest common_{s} rest"),    # dump while the edge is low, two fingers
+    ("XMd{s}2",  0.5,   0.13, 1,  "restore_{s}", "rest common_{s}"),         # dump after the trip
+    ("XMp{s}",   4.0,   0.13, 2,  "mid_{s}",     "common_{s} y_{s} common_{s}"),  # arm, two fingers
+    ("XMo{s}",   4.0,   0.13, 2,  "edge_{s}",    "y_{s} starved_{s} y_{s}"),  # race switch, two fingers
+    ("XMh{s}1",  0.3,   0.13, 1,  "restore_{s}", "starved_{s} hold_{s}"),    # hold
+    ("XMh{s}2",  0.3,   0.13, 1,  "edge_{s}",    "hold_{s} vss"),            # hold release
+    ("XMr{s}n",  0.4,   0.3,  1,  "starved_{s}", "vss restore_{s}"),         # restoring inverter
+    ("XMm{s}n",  1.0,   0.13, 1,  "restore_{s}", "vss mid_{s}"),             # mid inverter
+    ("XMq{s}n",  1.5,   0.13, 1,  "mid_{s}",     "vss {out}"),               # driver
+    ("XMi{s}n",  0.5,   0.13, 1,  "edge_{s}",    "vss edgen_{s}"),           # dump drive
+]
+
+#   device       w      l     ng  gate           strips                  over
+STAGE_PULL_PMOS = [
+    ("XMu{s}1",  2.4,   0.5,  1,  "bias_p",      "vdd pull_{s}1",        "XMo{s}"),   # pull-up source
+    ("XMg{s}1",  0.3,   0.13, 1,  "edge_{s}",    "pull_{s}1 starved_{s}", "XMh{s}1"),  # pull-up switch
 ]
 STAGE_PMOS = [
-    ("XMu{s}1",  2.4,   0.5,  1,  "bias_p",     "vdd pull_{s}1"),           # pull-up source
-    ("XMg{s}1",  0.3,   0.13, 1,  "edge_{s}",   "pull_{s}1 starved_{s}"),   # pull-up switch
-    ("XMi{s}p",  1.0,   0.13, 1,  "edge_{s}",   "vdd edgen_{s}"),           # dump drive
-    ("XMr{s}p",  2.0,   0.15, 1,  "starved_{s}", "vdd restore_{s}"),        # restoring inverter
-    ("XMm{s}p",  2.0,   0.13, 1,  "restore_{s}", "vdd mid_{s}"),            # mid inverter
-    ("XMq{s}p",  3.0,   0.13, 1,  "mid_{s}",    "vdd {out}"),               # driver
+    ("XMr{s}p",  2.0,   0.15, 1,  "starved_{s}", "vdd restore_{s}",      "XMr{s}n"),  # restoring inverter
+    ("XMm{s}p",  2.0,   0.13, 1,  "restore_{s}", "vdd mid_{s}",          "XMm{s}n"),  # mid inverter
+    ("XMq{s}p",  3.0,   0.13, 1,  "mid_{s}",     "vdd {out}",            "XMq{s}n"),  # driver
+    ("XMi{s}p",  1.0,   0.13, 1,  "edge_{s}",    "vdd edgen_{s}",        "XMi{s}n"),  # dump drive
 ]
 
 # Dummy NOR inputs load edge_a and edge_b as the strobe NOR loads edge_s.
+
+#   device       w      l     ng  gate           strips
 RACE_NOR_NMOS = [
-    ("XMf{s}n2", 0.5,   0.13, 1,  "edge_{s}",   "vss dummy_{s}"),           # as the strobe NOR
-    ("XMf{s}n1", 0.5,   0.13, 1,  "vss",        "dummy_{s} vss"),           # dummy input, off
+    ("XMf{s}n2", 0.5,   0.13, 1,  "edge_{s}",    "vss dummy_{s}"),           # as the strobe NOR
+    ("XMf{s}n1", 0.5,   0.13, 1,  "vss",         "dummy_{s} vss"),           # dummy input, off
 ]
+
+#   device       w      l     ng  gate           strips                  over
 RACE_NOR_PMOS = [
-    ("XMf{s}p1", 2.0,   0.13, 1,  "vss",        "vdd nor_{s}"),             # dummy input, on
-    ("XMf{s}p2", 2.0,   0.13, 1,  "edge_{s}",   "nor_{s} dummy_{s}"),       # as the strobe NOR
+    ("XMf{s}p1", 2.0,   0.13, 1,  "vss",         "vdd nor_{s}",          "XMf{s}n2"),  # dummy input, on
+    ("XMf{s}p2", 2.0,   0.13, 1,  "edge_{s}",    "nor_{s} dummy_{s}",    "XMf{s}n1"),  # as the strobe NOR
 ]
 
 # ------------------------------------------------------------------------------
 # Stage S, the strobe NOR and the shared bias
 # ------------------------------------------------------------------------------
 
-#   device       w      l     ng  gate          strips
+#   device       w      l     ng  gate           strips
 BIAS_NMOS = [
-    ("XMbn",     2.0,   2.0,  1,  "cascode",    "cascode vss"),             # cascode diode
-    ("XMg2",     1.0,   2.0,  1,  "rest_m",     "vss rest_m"),              # lower rest diode
-    ("XMg1",     1.0,   2.0,  1,  "rest_g",     "rest_m rest_g"),           # upper rest diode
-    ("XMf",      8.0,   0.5,  4,  "rest_g",     "rest vdd rest vdd rest"),  # follower, four 2 um fingers
+    ("XMf",      8.0,   0.5,  4,  "rest_g",      "rest vdd rest vdd rest"),  # follower, four 2 um fingers
+    ("XMg1",     0.5,   8.0,  1,  "rest_g",      "rest_g rest_m"),           # upper rest diode
+    ("XMg2",     0.5,   8.0,  1,  "rest_m",      "rest_m vss"),              # lower rest diode
+    ("XMbn",     0.5,   8.0,  1,  "cascode",     "vss cascode"),             # cascode diode
 ]
 STROBE_NMOS = [
-    ("XMfsn1",   0.5,   0.13, 1,  "out_s",      "vss strobe"),              # strobe NOR
-    ("XMfsn2",   0.5,   0.13, 1,  "edge_s",     "strobe vss"),              # strobe NOR
+    ("XMfsn1",   0.5,   0.13, 1,  "out_s",       "vss strobe"),              # strobe NOR
+    ("XMfsn2",   0.5,   0.13, 1,  "edge_s",      "strobe vss"),              # strobe NOR
 ]
+
+#   device       w      l     ng  gate           strips                  over
 BIAS_PMOS = [
-    ("XMbp",     2.0,   0.5,  1,  "bias_p",     "vdd cascode"),             # cascode feed
-    ("XMgp",     2.0,   0.5,  1,  "bias_p",     "rest_g vdd"),              # rest diode feed
+    ("XMgp",     1.0,   2.0,  1,  "bias_p",      "rest_g vdd",           "XMg1"),     # rest diode feed
+    ("XMbp",     1.0,   2.0,  1,  "bias_p",      "vdd cascode",          "XMbn"),     # cascode feed
 ]
 SECOND_PULL_PMOS = [
-    ("XMus2",    2.4,   0.5,  1,  "bias_p",     "vdd pull_s2"),             # second pull-up
-    ("XMgs2",    0.3,   0.13, 1,  "edge_s",     "pull_s2 starved_s"),       # second pull-up
+    ("XMgs2",    0.3,   0.13, 1,  "edge_s",      "starved_s pull_s2",    ""),         # second pull-up
+    ("XMus2",    2.4,   0.5,  1,  "bias_p",      "pull_s2 vdd",          ""),         # second pull-up
 ]
 STROBE_PMOS = [
-    ("XMfsp1",   2.0,   0.13, 1,  "out_s",      "vdd nor_s"),               # strobe NOR
-    ("XMfsp2",   2.0,   0.13, 1,  "edge_s",     "nor_s strobe"),            # strobe NOR
+    ("XMfsp1",   2.0,   0.13, 1,  "out_s",       "vdd nor_s",            "XMfsn1"),   # strobe NOR
+    ("XMfsp2",   2.0,   0.13, 1,  "edge_s",      "nor_s strobe",         "XMfsn2"),   # strobe NOR
 ]
 
-# ------------------------------------------------------------------------------
-# Tail array, bottom to top
-# ------------------------------------------------------------------------------
-# Every row is one ng=6 device of 0.5 um by 15 um fingers. The A and B rows
-# run ABBA above stage S's rows and BAAB below, so both tails share one
-# centroid, and S borders a B row below and an A row above. A dummy row closes
-# each end. Each row's drain line spans the same width whichever tail it
-# carries.
-
-TAIL_ROWS  = "D" + "BAAB" * 3 + "S" * 6 + "ABBA" * 3 + "D"
-TAIL_NETS  = {"A": "tail_a", "B": "tail_b", "S": "tail_s"}
-TAIL_UNIT  = (3.0, 15.0, 6)   # w, l, ng: six 0.5 um fingers a row, 12 rows for A and B, 6 for S
-BAR_GAP    = 0.66    # Activ to Activ across a shared gate bar
-OUTER_BAR  = 0.90    # Activ to the next ptap across an outward dummy bar
-
-DECOUPLING = (10.0, 5.0, 8)   # w, l, ng: eight 1.25 um fingers
+# Track order away from each row: the race-critical nets sit nearest.
+NEAR_ROW = ("starved_", "restore_", "mid_", "in_", "out_", "y_", "common_")
 
 
 def expand(rows, letter, out):
     """Stage device rows with the stage's nets filled in."""
     return [(name.format(s=letter), w, l, ng, gate.format(s=letter, out=out),
-             strips.format(s=letter, out=out).split()) for name, w, l, ng, gate, strips in rows]
+             strips.format(s=letter, out=out).split(), *(text.format(s=letter) for text in over))
+            for name, w, l, ng, gate, strips, *over in rows]
 
 
 def activ_width(l, ng):
@@ -144,7 +147,8 @@ class Block:
     side = -1 mirrors the frame about x = 0."""
 
     def __init__(self, nmos, pmos):
-        self.rows = {"nmos": self.place(nmos), "pmos": self.place(pmos)}
+        self.rows = {"nmos": self.place(nmos)}
+        self.rows["pmos"] = self.place(pmos, {dev["name"]: dev for dev in self.rows["nmos"]})
         self.width = max(row[-1]["left"] + activ_width(row[-1]["l"], 1) for row in self.rows.values())
         self.terminals = []
         for kind, row in self.rows.items():
@@ -165,23 +169,55 @@ class Block:
                     self.terminals.append((channel, net, x, device, index))
 
     @staticmethod
-    def place(devices):
-        """Devices left to right, with a dummy as its neighbour at each end."""
+    def place(devices, below=None):
+        """Devices left to right, with a dummy as its neighbour at each end,
+        each over its NMOS where one is named."""
         first, last = devices[0], devices[-1]
-        row = [("dummy", first[1], first[2], 1, "", [])] + devices + [("dummy", last[1], last[2], 1, "", [])]
+        row = [("dummy", first[1] / first[3], first[2], 1, "", [])] + devices \
+            + [("dummy", last[1] / last[3], last[2], 1, "", [])]
         placed, left = [], 0.0
-        for name, w, l, ng, gate, strips in row:
+        for name, w, l, ng, gate, strips, *over in row:
+            width = activ_width(l, ng)
+            if over and over[0]:
+                under = below[over[0]]
+                left = max(left, under["left"] + (activ_width(under["l"], under["ng"]) - width) / 2)
             placed.append({"name": name, "w": w, "l": l, "ng": ng, "gate": gate, "strips": strips, "left": left})
-            left += activ_width(l, ng) + DEVICE_GAP
+            left += width + DEVICE_GAP
         return placed
 
     def slots(self):
-        """Track order in each channel: shared nets first, then by first use."""
+        """Track order in each channel, bottom up: shared nets first, then the
+        block's own, the race-critical ones nearest the row."""
         order = {channel: list(nets) for channel, nets in SHARED.items()}
+        own = {channel: [] for channel in SHARED}
         for channel, net, *_ in self.terminals:
-            if channel in order and net not in order[channel]:
-                order[channel].append(net)
+            if channel in own and net not in order[channel] and net not in own[channel]:
+                own[channel].append(net)
+        for channel, nets in own.items():
+            rank = [next((k for k, prefix in enumerate(NEAR_ROW) if net.startswith(prefix)), len(NEAR_ROW))
+                    for net in nets]
+            nearest = [net for _, _, net in sorted(zip(rank, range(len(nets)), nets))]
+            order[channel] += nearest[::-1] if channel in ("ND", "PG") else nearest
         return order
+
+
+# ------------------------------------------------------------------------------
+# Tail array, bottom to top
+# ------------------------------------------------------------------------------
+# Every row is one ng=3 device of 0.5 um by 15 um fingers, about as wide as
+# the stage strips. The A and B rows run ABBA above stage S's rows and BAAB
+# below, so both tails share one centroid, and S borders a B row below and an
+# A row above. A dummy row closes each end. Each row's drain line spans the
+# same width whichever tail it carries, and the tail columns stand mirrored
+# about x = 0.
+
+TAIL_ROWS  = "D" + "BAAB" * 6 + "S" * 6 + "ABBA" * 6 + "D"
+TAIL_NETS  = {"A": "tail_a", "B": "tail_b", "S": "tail_s"}
+TAIL_UNIT  = (1.5, 15.0, 3)   # w, l, ng: three 0.5 um fingers a row, 24 rows for A and B, 6 for S
+BAR_GAP    = 0.66    # Activ to Activ across a shared gate bar
+OUTER_BAR  = 0.90    # Activ to the next ptap across an outward dummy bar
+
+DECOUPLING = (10.0, 5.0, 4)   # w, l, ng: four 2.5 um fingers, within the stage S strip
 
 
 # ------------------------------------------------------------------------------
@@ -197,13 +233,17 @@ class DelayPair:
     # Tail array
     # --------------------------------------------------------------------------
 
-    def tail_array(self):
+    def tail_array(self, reach):
+        """Tail rows; every ptap spans at least -reach..reach, the widest strip."""
         d = self.drawing
         w, l, ng = TAIL_UNIT
         half = activ_width(l, ng) / 2
-        self.tie_half = half + 1.10
+        self.tie_half = max(half + 1.10, reach)
         self.tail_strips = [-half + 0.15 + index * (l + 0.38) for index in range(ng + 1)]
         gates = [-half + 0.34 + l / 2 + index * (l + 0.38) for index in range(ng)]
+        self.tail_drains = self.tail_strips[1::2]
+        reach = min(abs(x) for x in self.tail_drains)
+        self.tail_span = (-reach, reach)
         self.rails = [d.tie("ptap1", -self.tie_half, 0.0, 2 * self.tie_half, TIE_HEIGHT)]
         self.tail_lines = {net: [] for net in TAIL_NETS.values()}
         self.bias_bars = []
@@ -232,7 +272,7 @@ class DelayPair:
                 centre = (bottom + top) / 2
                 for x in self.tail_strips[1::2]:
                     d.via1(x, centre)
-                track(d, centre, -half + 0.20, half - 0.20)
+                track(d, centre, min(self.tail_drains) - 0.145, max(self.tail_drains) + 0.145)
                 self.tail_lines[TAIL_NETS[kind]].append(centre)
         bars.append((top + BAR_GAP / 2, "vss"))
 
@@ -246,12 +286,12 @@ class DelayPair:
             if net == "bias_n":
                 self.bias_bars.append(y)
 
-        # Ties joined at both ends
         self.array_top = top + OUTER_BAR
         self.edge_x = half + 0.70
-        return gates
 
     def tie_straps(self, top_rail):
+        """Metal1 beside both ends of the tail rows, from the lowest tie up to
+        top_rail."""
         for x in (-self.edge_x, self.edge_x):
             strap(self.drawing, x, self.rails[0].bottom + 0.09, top_rail.top - 0.09, 0.30)
 
@@ -259,18 +299,24 @@ class DelayPair:
     # Columns
     # --------------------------------------------------------------------------
 
-    def column_x(self, target, width, at, avoid=()):
+    def column_x(self, target, width, at, avoid=(), inside=None, mirrored=False):
         """The free column slot nearest target (local) across a block of this
         width, in the block's own frame, so that mirrored blocks get mirrored
-        columns."""
+        columns. A mirrored column has a twin at -x on the same net."""
         count = int((width - 0.20) / PITCH)
         slots = sorted((0.20 + k * PITCH for k in range(count)), key=lambda x: abs(x - target))
+
+        def free(x):
+            return all(abs(x - used) > PITCH - 0.01 for used in self.used_columns) and \
+                all(abs(x - point) > 0.45 for point in avoid) and \
+                (inside is None or inside[0] <= x <= inside[1])
+
         for local in slots:
             x = cells.snap(at(local))
-            if all(abs(x - used) > PITCH - 0.01 for used in self.used_columns) and \
-               all(abs(x - point) > 0.45 for point in avoid):
-                self.used_columns.append(x)
-                return x
+            xs = [x, -x] if mirrored else [x]
+            if all(free(point) for point in xs) and not (mirrored and abs(x) < PITCH):
+                self.used_columns += xs
+                return xs
         raise RuntimeError(f"no column slot near {target:.2f}")
 
     def column(self, x, ys):
@@ -284,7 +330,7 @@ class DelayPair:
     # Stage rows and channels
     # --------------------------------------------------------------------------
 
-    def stages(self, blocks, base):
+    def stages(self, blocks, base, links=()):
         d = self.drawing
         orders = {name: block.slots() for name, (block, _, _) in blocks.items()}
         depth = {channel: max(len(order[channel]) for order in orders.values()) for channel in SHARED}
@@ -298,7 +344,7 @@ class DelayPair:
         n_bottom = nd0 + (depth["ND"] - 1) * PITCH + TRACK_EDGE
         n_pad = n_bottom + nmos_height + PAD_RISE
         ng0 = n_pad + PITCH
-        pg0 = ng0 + depth["NG"] * PITCH
+        pg0 = ng0 + depth["NG"] * PITCH + GATE_GAP
         p_pad = pg0 + depth["PG"] * PITCH
         p_bottom = p_pad + PAD_RISE
         pd0 = p_bottom + pmos_height + TRACK_EDGE
@@ -309,6 +355,7 @@ class DelayPair:
         right = max(origin + max(0, side * block.width) for block, origin, side in blocks.values())
         well = d.tie("ntap1", left - 0.5, well_bottom, right - left + 1.0, WELL_TIE)
         well_m1 = (well.bottom + 0.03, well.top - 0.03)
+        d.box("NWell", left - 0.80, p_bottom - 0.31, right + 0.80, well.top + 0.24)
         rails = {"PTAP": (tie.bottom + tie.top) / 2, "NTAP": (well.bottom + well.top) / 2}
 
         # Devices and their drops
@@ -351,11 +398,11 @@ class DelayPair:
                 elif channel == "NG":
                     d.gate_extension(device, gate, n_pad)
                     d.poly_contact(x, n_pad)
-                    strap(d, x, n_pad, y + cells.VIA_REACH)
+                    strap(d, x, n_pad, y + cells.VIA_REACH, DROP)
                 else:
                     d.gate_extension(device, gate, p_pad)
                     d.poly_contact(x, p_pad)
-                    strap(d, x, y - cells.VIA_REACH, p_pad)
+                    strap(d, x, y - cells.VIA_REACH, p_pad, DROP)
                 d.via1(x, y)
                 key = ("shared" if net in SHARED[channel] else name, channel, net)
                 tracks.setdefault(key, {"y": y, "xs": []})["xs"].append(x)
@@ -375,17 +422,20 @@ class DelayPair:
                     extra.append(("TAIL", None))
                 if net == "rest":
                     extra.append(("TOP", None))
-                if len(where) + len(extra) < 2:
+                if len(where) + len(extra) + (net in links) < 2:
                     continue
-                xs = [x for points in where.values() for x in points]
-                avoid = self.tail_strips if net in self.tail_lines else ()
-                x = self.column_x(statistics.median(xs), block.width, at, avoid)
-                columns[(name, net)] = {"net": net, "x": x, "ys": [], "extra": extra}
+                points = [x for xs in where.values() for x in xs]
+                avoid, inside = (), None
+                if net in self.tail_lines:
+                    avoid, inside = self.tail_strips, self.tail_span
+                xs = self.column_x(statistics.median(points), block.width, at, avoid, inside, net in links)
+                columns[(name, net)] = {"net": net, "xs": xs, "ys": [], "extra": extra}
                 for channel in where:
                     key = (name, channel, net) if net not in SHARED[channel] else ("shared", channel, net)
-                    tracks.setdefault(key, {"y": slot_y[(channel, net)], "xs": []})["xs"].append(x)
+                    tracks.setdefault(key, {"y": slot_y[(channel, net)], "xs": []})["xs"].extend(xs)
                     columns[(name, net)]["ys"].append(slot_y[(channel, net)])
-                    d.via2(x, slot_y[(channel, net)])
+                    for x in xs:
+                        d.via2(x, slot_y[(channel, net)])
 
         # Tracks, the shared ones across every stage
         for (name, channel, net), wire in tracks.items():
@@ -399,32 +449,59 @@ class DelayPair:
             track(d, wire["y"], low, high)
             wire["span"] = (low, high)
 
-        self.layout = {"tie": tie, "well": well, "left": left, "right": right,
-                       "p_bottom": p_bottom, "rails": rails, "tracks": tracks, "columns": columns}
-        return self.layout
+        return {"tie": tie, "well": well, "left": left, "right": right,
+                "rails": rails, "tracks": tracks, "columns": columns}
+
+    def draw_column(self, column, top_bar=None):
+        d = self.drawing
+        for x in column["xs"]:
+            net, ys = column["net"], list(column["ys"])
+            for kind, y in column["extra"]:
+                if kind == "TAIL":
+                    # Every tail column runs down to the lowest drain line, so
+                    # that tail_a and tail_b carry equal Metal3.
+                    ys.append(min(min(lines) for lines in self.tail_lines.values()))
+                    for line in self.tail_lines[net]:
+                        d.via2(x, line)
+                        ys.append(line)
+                elif kind == "TOP":
+                    self.stacked_via(x, top_bar, (0.29, BAR_LINE))
+                    ys.append(top_bar)
+                elif kind == "VIA2":
+                    d.via2(x, y)
+                    ys.append(y)
+                else:
+                    self.stacked_via(x, y)
+                    ys.append(y)
+            self.column(x, ys)
 
 
 def draw(path):
     pair = DelayPair()
     d = pair.drawing
 
-    # Tails
-    pair.tail_array()
-
     # Stage blocks
     stage_a = Block(expand(STAGE_NMOS + RACE_NOR_NMOS, "a", "in_a"),
-                    expand(STAGE_PMOS + RACE_NOR_PMOS, "a", "in_a"))
+                    expand(STAGE_PULL_PMOS + STAGE_PMOS + RACE_NOR_PMOS, "a", "in_a"))
     stage_b = Block(expand(STAGE_NMOS + RACE_NOR_NMOS, "b", "in_b"),
-                    expand(STAGE_PMOS + RACE_NOR_PMOS, "b", "in_b"))
+                    expand(STAGE_PULL_PMOS + STAGE_PMOS + RACE_NOR_PMOS, "b", "in_b"))
     stage_s = Block(expand(BIAS_NMOS + STAGE_NMOS + STROBE_NMOS, "s", "out_s"),
-                    expand(BIAS_PMOS + STAGE_PMOS[:2] + SECOND_PULL_PMOS + STAGE_PMOS[2:] + STROBE_PMOS,
+                    expand(BIAS_PMOS + STAGE_PULL_PMOS + SECOND_PULL_PMOS + STAGE_PMOS + STROBE_PMOS,
                            "s", "out_s"))
+    half_a = BLOCK_GAP / 2 + stage_a.width
+
+    # Tails
+    pair.tail_array(max(half_a, stage_s.width / 2) + 1.30)
+
+    # Stage strips
+    lower = pair.stages({"A": (stage_a, -half_a, 1), "B": (stage_b, half_a, -1)}, pair.array_top)
     centre = stage_s.width / 2
-    outer = centre + BLOCK_GAP + stage_a.width
-    blocks = {"A": (stage_a, -outer, 1), "S": (stage_s, -centre, 1), "B": (stage_b, outer, -1)}
-    layout = pair.stages(blocks, pair.array_top)
-    pair.tie_straps(layout["tie"])
-    well = layout["well"]
+    # Columns that cross the lower strip come in mirrored twins, so that A and
+    # B pass under equal Metal3.
+    links = ("cascode", "rest", "bias_p", "tail_s")
+    upper = pair.stages({"S": (stage_s, -centre, 1)}, lower["well"].top + STRIP_GAP, links)
+    pair.tie_straps(lower["tie"])
+    well = upper["well"]
 
     # Decoupling PMOS
     w, l, ng = DECOUPLING
@@ -437,40 +514,45 @@ def draw(path):
     for x in sorted(set(round(x, 3) for x in cap.gates)):
         d.centred("Cont", x, bar, cells.CONT, cells.CONT)
     d.box("Metal1", cap.gates[0] - 0.30, bar - BAR_LINE / 2, cap.gates[-1] + 0.30, bar + BAR_LINE / 2)
-    d.box("NWell", layout["left"] - 0.80, layout["p_bottom"] - 0.31, layout["right"] + 0.80, cap.activ.top + 0.31)
+    d.box("NWell", min(cap.activ.left, well.left) - 0.31, well.bottom, max(cap.activ.right, well.right) + 0.31,
+          cap.activ.top + 0.31)
 
-    # Columns into the tails, the rails and the decoupling gate
-    for column in layout["columns"].values():
-        net, ys = column["net"], list(column["ys"])
-        for kind, y in column["extra"]:
-            if kind == "TAIL":
-                for line in pair.tail_lines[net]:
-                    d.via2(column["x"], line)
-                    ys.append(line)
-            elif kind == "TOP":
-                pair.stacked_via(column["x"], bar, (0.29, BAR_LINE))
-                ys.append(bar)
-            else:
-                pair.stacked_via(column["x"], y)
-                ys.append(y)
-        pair.column(column["x"], ys)
+    # Shared nets between the strips
+    s_frame = lambda local: local - centre  # noqa: E731
+    lower_tracks = lower["tracks"]
+    for net in ("cascode", "rest", "bias_p"):
+        channel = next(channel for channel, nets in SHARED.items() if net in nets)
+        upper["columns"][("S", net)]["extra"].append(("VIA2", lower_tracks[("shared", channel, net)]["y"]))
+    span = (max(lower["well"].left, well.left) + 0.5, min(lower["well"].right, well.right) - 0.5)
+    xs = pair.column_x(0.5, stage_s.width, s_frame, inside=span, mirrored=True)
+    pair.draw_column({"net": "vdd", "xs": xs, "ys": [],
+                      "extra": [("NTAP", lower["rails"]["NTAP"]), ("NTAP", upper["rails"]["NTAP"])]})
+    xs = pair.column_x(0.5, stage_s.width, s_frame, mirrored=True)
+    pair.draw_column({"net": "vss", "xs": xs, "ys": [],
+                      "extra": [("PTAP", lower["rails"]["PTAP"]), ("PTAP", upper["rails"]["PTAP"])]})
+
+    # Columns of both strips
+    for strip in (lower, upper):
+        for column in strip["columns"].values():
+            pair.draw_column(column, bar)
 
     # Tail bias column
-    x = pair.column_x(centre, stage_s.width, lambda local: local - centre, pair.tail_strips)
+    x, = pair.column_x(centre, stage_s.width, s_frame, pair.tail_strips)
     for y in pair.bias_bars:
         pair.stacked_via(x, y, (0.29, BAR_LINE))
     pair.column(x, pair.bias_bars)
 
     # Port labels
-    tracks = layout["tracks"]
-    for name, channel, net in (("A", "NG", "edge_a"), ("B", "NG", "edge_b"), ("S", "NG", "edge_s"),
-                               ("A", "ND", "tail_a"), ("B", "ND", "tail_b"), ("A", "ND", "in_a"),
-                               ("B", "ND", "in_b"), ("S", "ND", "strobe"), ("shared", "PG", "bias_p")):
-        wire = tracks[(name, channel, net)]
+    for strip, name, channel, net in ((lower, "A", "NG", "edge_a"), (lower, "B", "NG", "edge_b"),
+                                      (upper, "S", "NG", "edge_s"), (lower, "A", "ND", "tail_a"),
+                                      (lower, "B", "ND", "tail_b"), (lower, "A", "ND", "in_a"),
+                                      (lower, "B", "ND", "in_b"), (upper, "S", "ND", "strobe"),
+                                      (lower, "shared", "PG", "bias_p")):
+        wire = strip["tracks"][(name, channel, net)]
         d.label(net, "Metal2.label", (wire["span"][0] + wire["span"][1]) / 2, wire["y"])
     d.label("bias_n", "Metal1.label", 0.0, pair.bias_bars[len(pair.bias_bars) // 2])
-    d.label("vdd", "Metal1.label", 0.0, layout["rails"]["NTAP"])
-    d.label("vss", "Metal1.label", 0.0, layout["rails"]["PTAP"])
+    d.label("vdd", "Metal1.label", 0.0, lower["rails"]["NTAP"])
+    d.label("vss", "Metal1.label", 0.0, lower["rails"]["PTAP"])
     return d.write(path)
 
 

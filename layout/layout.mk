@@ -3,7 +3,7 @@
 # ==============================================================================
 
 PYTHON_EXE  ?= python3
-LAYOUT_GDS  := build/gds/nand_latch.gds
+LAYOUT_GDS  := build/gds/nand_latch.gds build/gds/delay_pair.gds
 
 .PHONY: layout layout-rules layout-plot
 
@@ -20,3 +20,4 @@ layout-rules: layout
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/nand_latch.gds doc/layout_nand_latch.png
+	$(PYTHON_EXE) layout/plot.py build/gds/delay_pair.gds doc/layout_delay_pair.png
