@@ -3,6 +3,8 @@ bias: LSB against base current per tail unit
 * bias.sp    DAC unit and tail unit currents at one corner
 * ==============================================================================
 
+.include benches/lib/code_drive.spice
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
@@ -18,20 +20,7 @@ Rref   vdd    iref   10meg
 * ------------------------------------------------------------------------------
 * Code bits through kit cells
 * ------------------------------------------------------------------------------
-Vc0    c0_g   0      {vdd*(floor(code/1)  - 2*floor(code/2))}
-Vc1    c1_g   0      {vdd*(floor(code/2)  - 2*floor(code/4))}
-Vc2    c2_g   0      {vdd*(floor(code/4)  - 2*floor(code/8))}
-Vc3    c3_g   0      {vdd*(floor(code/8)  - 2*floor(code/16))}
-Vc4    c4_g   0      {vdd*(floor(code/16) - 2*floor(code/32))}
-Vc5    c5_g   0      {vdd*(floor(code/32) - 2*floor(code/64))}
-Vc6    c6_g   0      {vdd*(floor(code/64) - 2*floor(code/128))}
-Xb0    code0  c0_g   vdd 0 sg13g2_buf_1
-Xb1    code1  c1_g   vdd 0 sg13g2_buf_1
-Xb2    code2  c2_g   vdd 0 sg13g2_buf_1
-Xb3    code3  c3_g   vdd 0 sg13g2_buf_1
-Xb4    code4  c4_g   vdd 0 sg13g2_buf_1
-Xb5    code5  c5_g   vdd 0 sg13g2_buf_1
-Xb6    code6  c6_g   vdd 0 sg13g2_buf_1
+Xcode  code0 code1 code2 code3 code4 code5 code6 vdd 0 code_drive code={code}
 
 * ------------------------------------------------------------------------------
 * Bias, DAC and delay pair at rest

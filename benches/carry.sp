@@ -3,6 +3,8 @@ carry: delay difference at the major carries
 * carry.sp    Delay difference across the DAC carries
 * ==============================================================================
 
+.include benches/lib/code_drive.spice
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
@@ -20,28 +22,15 @@ Xclk   clk    clk_r  vdd 0 sg13g2_buf_2
 Iref   vdd    iref   8u
 Rref   vdd    iref   10meg
 
-* Breakpoints every 10 ps from the third edge to the latest input rise hold the
-* time step there, because a free 20 ps step left up to 0.5 ps of noise on D.
-Vstep  guard  0      pulse(0 1m 10.55n 10p 10p 1f 20p 55)
+* Breakpoints every 7 ps from the second edge to the latest input rise keep
+* the time step under 3 ps there, as in the trim bench.
+Vstep  guard  0      pulse(0 1m 5.6n 7p 7p 7p 28p 34)
 Rstep  guard  0      1k
 
 * ------------------------------------------------------------------------------
 * Code bits through kit cells
 * ------------------------------------------------------------------------------
-Vc0    c0_g   0      {vdd*(floor(code/1)  - 2*floor(code/2))}
-Vc1    c1_g   0      {vdd*(floor(code/2)  - 2*floor(code/4))}
-Vc2    c2_g   0      {vdd*(floor(code/4)  - 2*floor(code/8))}
-Vc3    c3_g   0      {vdd*(floor(code/8)  - 2*floor(code/16))}
-Vc4    c4_g   0      {vdd*(floor(code/16) - 2*floor(code/32))}
-Vc5    c5_g   0      {vdd*(floor(code/32) - 2*floor(code/64))}
-Vc6    c6_g   0      {vdd*(floor(code/64) - 2*floor(code/128))}
-Xb0    code0  c0_g   vdd 0 sg13g2_buf_1
-Xb1    code1  c1_g   vdd 0 sg13g2_buf_1
-Xb2    code2  c2_g   vdd 0 sg13g2_buf_1
-Xb3    code3  c3_g   vdd 0 sg13g2_buf_1
-Xb4    code4  c4_g   vdd 0 sg13g2_buf_1
-Xb5    code5  c5_g   vdd 0 sg13g2_buf_1
-Xb6    code6  c6_g   vdd 0 sg13g2_buf_1
+Xcode  code0 code1 code2 code3 code4 code5 code6 vdd 0 code_drive code={code}
 
 * ------------------------------------------------------------------------------
 * Trim path and its loads
@@ -85,24 +74,25 @@ set slot = 0
 * ------------------------------------------------------------------------------
 * Carry pairs, each code from its own operating point
 * ------------------------------------------------------------------------------
+* The second edge is measured. D there is about 2% larger than after many
+* cycles, but alike for the two codes of a pair, so the steps agree within
+* about 0.02 ps of the third edge.
 foreach pair 15 31 63 95
   let upper = $pair + 1
   set next = "$&upper"
 
   alterparam code = $pair
   reset
-  tran 20p 11.8n
-  meas tran ta when v(in_a)=half rise=3
-  meas tran tb when v(in_b)=half rise=3
-  let dpair[0] = (tb - ta) * 1e12
+  tran 20p 6.6n
+  meas tran skew trig v(in_a) val=half rise=2 targ v(in_b) val=half rise=2
+  let dpair[0] = skew * 1e12
   destroy all
 
   alterparam code = $next
   reset
-  tran 20p 11.8n
-  meas tran ta when v(in_a)=half rise=3
-  meas tran tb when v(in_b)=half rise=3
-  let dpair[1] = (tb - ta) * 1e12
+  tran 20p 6.6n
+  meas tran skew trig v(in_a) val=half rise=2 targ v(in_b) val=half rise=2
+  let dpair[1] = skew * 1e12
   destroy all
 
   let steps[$slot] = dpair[1] - dpair[0]

@@ -1,6 +1,6 @@
-hold: delay difference after a code change inside one transient
+hold: delay difference two cycles after a code change
 * ==============================================================================
-* hold.sp    DAC settling after 2 and 10 held cycles
+* hold.sp    DAC settling two cycles after a code change
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
@@ -9,7 +9,7 @@ hold: delay difference after a code change inside one transient
 .param code_from = 63
 .param code_to   = 64
 .param period    = 5n
-.param switch_at = {2*period + 0.5n}
+.param switch_at = {period + 0.5n}
 .csparam vdd_cs  = {vdd}
 
 * ------------------------------------------------------------------------------
@@ -22,15 +22,13 @@ Xclk   clk    clk_r  vdd 0 sg13g2_buf_2
 Iref   vdd    iref   8u
 Rref   vdd    iref   10meg
 
-* Breakpoints every 10 ps across the two measured edges hold the time step
-* there, because a free 20 ps step left up to 0.5 ps of noise on D.
-Vstep2  guard2  0    pulse(0 1m 20.55n 10p 10p 1f 20p 55)
-Rstep2  guard2  0    1k
-Vstep10 guard10 0    pulse(0 1m 60.55n 10p 10p 1f 20p 55)
-Rstep10 guard10 0    1k
+* Breakpoints every 7 ps across the measured edge keep the time step under
+* 3 ps there, as in the trim bench.
+Vstep  guard  0      pulse(0 1m 15.6n 7p 7p 7p 28p 34)
+Rstep  guard  0      1k
 
 * ------------------------------------------------------------------------------
-* Code bits through kit cells, switched on the third rising clock edge
+* Code bits through kit cells, switched on the second rising clock edge
 * ------------------------------------------------------------------------------
 .func bit(c, weight) {floor(c/weight) - 2*floor(c/(2*weight))}
 Vc0    c0_g   0      pwl(0 {vdd*bit(code_from,1)} {switch_at} {vdd*bit(code_from,1)} {switch_at+50p} {vdd*bit(code_to,1)})
@@ -84,30 +82,39 @@ save v(in_a) v(in_b)
 set supply = "$&vdd_cs"
 let half = $supply / 2
 let deltas = vector(3) * 0
+let dpair = vector(2) * 0
 set slot = 0
 
 * ------------------------------------------------------------------------------
-* Code changes on the clock edge at 10.5 ns
+* Code changes on the clock edge at 5.5 ns
 * ------------------------------------------------------------------------------
-* The edge at 10.5 ns still races with the old code. The edges two and ten
-* cycles later give D after a 2-cycle and a 10-cycle hold.
+* The edge at 5.5 ns still races with the old code, and the fourth edge gives
+* D after a 2-cycle hold. The new code from its own operating point, measured
+* at the same edge, stands for a hold of any length.
 foreach pair 31 63 95
   let upper = $pair + 1
   set target = "$&upper"
+
   alterparam code_from = $pair
   alterparam code_to = $target
   reset
-  tran 20p 61.8n
-  meas tran ta2 when v(in_a)=half rise=5
-  meas tran tb2 when v(in_b)=half rise=5
-  meas tran ta10 when v(in_a)=half rise=13
-  meas tran tb10 when v(in_b)=half rise=13
-  let d2 = (tb2 - ta2) * 1e12
-  let d10 = (tb10 - ta10) * 1e12
-  let deltas[$slot] = abs(d2 - d10)
-  echo "hold_{$pair}_d2_ps = $&d2"
-  echo "hold_{$pair}_d10_ps = $&d10"
+  tran 20p 16.6n
+  meas tran skew trig v(in_a) val=half rise=4 targ v(in_b) val=half rise=4
+  let dpair[0] = skew * 1e12
   destroy all
+
+  alterparam code_from = $target
+  reset
+  tran 20p 16.6n
+  meas tran skew trig v(in_a) val=half rise=4 targ v(in_b) val=half rise=4
+  let dpair[1] = skew * 1e12
+  destroy all
+
+  let d2 = dpair[0]
+  let settled = dpair[1]
+  let deltas[$slot] = abs(d2 - settled)
+  echo "hold_{$pair}_d2_ps = $&d2"
+  echo "hold_{$pair}_settled_ps = $&settled"
   let following = $slot + 1
   set slot = "$&following"
 end

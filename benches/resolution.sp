@@ -2,10 +2,11 @@ resolution: metastability peak and resolution time of the whole chain
 * ==============================================================================
 * resolution.sp    Peak by code bisection, resolution time beside it
 * ==============================================================================
-* Each code runs three clock cycles from its own operating point, and the third
+* Each code runs two clock cycles from its own operating point, and the second
 * is measured. The post script fits the peak and prints the figures.
 
 .include ip/entropy_core.spice
+.include benches/lib/code_drive.spice
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -27,20 +28,7 @@ Rref   vdd    iref 10meg
 * ------------------------------------------------------------------------------
 * Code bits through kit cells
 * ------------------------------------------------------------------------------
-Vc0 c0_g 0 {vdd*(floor(code/1)  - 2*floor(code/2))}
-Vc1 c1_g 0 {vdd*(floor(code/2)  - 2*floor(code/4))}
-Vc2 c2_g 0 {vdd*(floor(code/4)  - 2*floor(code/8))}
-Vc3 c3_g 0 {vdd*(floor(code/8)  - 2*floor(code/16))}
-Vc4 c4_g 0 {vdd*(floor(code/16) - 2*floor(code/32))}
-Vc5 c5_g 0 {vdd*(floor(code/32) - 2*floor(code/64))}
-Vc6 c6_g 0 {vdd*(floor(code/64) - 2*floor(code/128))}
-Xb0 code0 c0_g vdd 0 sg13g2_buf_1
-Xb1 code1 c1_g vdd 0 sg13g2_buf_1
-Xb2 code2 c2_g vdd 0 sg13g2_buf_1
-Xb3 code3 c3_g vdd 0 sg13g2_buf_1
-Xb4 code4 c4_g vdd 0 sg13g2_buf_1
-Xb5 code5 c5_g vdd 0 sg13g2_buf_1
-Xb6 code6 c6_g vdd 0 sg13g2_buf_1
+Xcode  code0 code1 code2 code3 code4 code5 code6 vdd 0 code_drive code={code}
 
 * ------------------------------------------------------------------------------
 * Device under test and its load
@@ -53,81 +41,96 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
-set half = "$&vdd_cs"
-echo "vdd = $half" > supply.txt
+set supply = "$&vdd_cs"
+echo "vdd = $supply" > supply.txt
 echo "code bit" > codes.txt
 let ran = vector(128) * 0
 let bits = vector(128) * 0
+let skews = vector(128) * 0
+let fixed = vector(3)
+let fixed[0] = 0
+let fixed[1] = 64
+let fixed[2] = 127
 
-* ends of the range and mid-code
-foreach codev 0 64 127
-  alterparam code = $codev
-  reset
-  tran 10p 16n 10n
-  wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
-  meas tran vbit find v(bit) at=15.9n
-  echo "$codev $&vbit" >> codes.txt
-  set bitv = "$&vbit"
-  setplot const
-  let ran[$codev] = 1
-  let bits[$codev] = $bitv
-  destroy all
-end
+* ------------------------------------------------------------------------------
+* Codes 0, 64 and 127, then a walk from the code that D predicts to the flip
+* ------------------------------------------------------------------------------
+* The captured bit is 0 below the flip code and 1 from it on. The walk starts
+* where D, linear between the three fixed codes, crosses zero, and steps
+* towards the flip until both of its sides have run. The neighbours of the
+* flip then complete the fit.
+let level = $supply / 2
+let below = -1
+let above = 128
+let count = 0
+let probe = 64
+while count < 40
+  if count < 3
+    let next = fixed[count]
+  else
+    if above - below > 1
+      let next = probe
+    else
+      let next = -1
+      let neighbour = above - 2
+      while neighbour <= above + 1
+        if neighbour >= 0 & neighbour <= 127
+          if ran[neighbour] = 0 & next < 0
+            let next = neighbour
+          end
+        end
+        let neighbour = neighbour + 1
+      end
+      if next < 0
+        break
+      end
+    end
+  end
+  set codev = "$&next"
 
-* bisection on the captured bit
-set lo = 0
-set hi = 127
-set step = 0
-while $step < 7
-  let mid = floor(($lo + $hi) / 2)
-  set codev = "$&mid"
   if ran[$codev] = 0
     alterparam code = $codev
     reset
-    tran 10p 16n 10n
+    tran 10p 10.5n 5n
     wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
-    meas tran vbit find v(bit) at=15.9n
+    meas tran vbit find v(bit) at=10.4n
+    meas tran skew trig v(xcore.in_a) val=level rise=1 targ v(xcore.in_b) val=level rise=1
     echo "$codev $&vbit" >> codes.txt
     set bitv = "$&vbit"
+    set skewv = "$&skew"
     setplot const
     let ran[$codev] = 1
     let bits[$codev] = $bitv
+    let skews[$codev] = $skewv
+    destroy all
   end
   setplot const
-  if bits[$codev] > $half / 2
-    set hi = $codev
-  else
-    set lo = $codev
-  end
-  destroy all
-  let next = $step + 1
-  set step = "$&next"
-end
 
-* neighbours of the flip for the fit
-let first = $hi - 2
-let last = $hi + 1
-set codev = "$&first"
-set lastv = "$&last"
-while $codev <= $lastv
-  if $codev >= 0
-    if $codev <= 127
-     if ran[$codev] = 0
-      alterparam code = $codev
-      reset
-      tran 10p 16n 10n
-      wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
-      meas tran vbit find v(bit) at=15.9n
-      echo "$codev $&vbit" >> codes.txt
-      setplot const
-      let ran[$codev] = 1
-     end
+  * bracket of the flip and the next probe
+  if bits[$codev] > level
+    if next < above
+      let above = next
+    end
+  else
+    if next > below
+      let below = next
     end
   end
-  setplot const
-  destroy all
-  let next = $codev + 1
-  set codev = "$&next"
+  if count = 2
+    let slope = (skews[127] - skews[0]) / 127
+    let probe = floor(64 - skews[64] / slope + 0.5)
+    let probe = max(1, min(126, probe))
+  end
+  if count >= 2 & above - below > 1
+    if ran[probe] = 1
+      if bits[probe] > level
+        let probe = probe - 1
+      else
+        let probe = probe + 1
+      end
+    end
+  end
+  let count = count + 1
 end
 .endc
 

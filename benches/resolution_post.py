@@ -15,7 +15,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-WINDOW_START = 10.9e-9      # third clock cycle
+WINDOW_START = 5.9e-9       # second clock cycle
 COLUMNS = ["v(xcore.in_a)", "v(xcore.in_b)", "v(xcore.q)", "v(xcore.qb)",
            "v(xcore.strobe)", "v(bit)"]
 

@@ -5,8 +5,9 @@
 CROSSINGS        := ss_hot_low ff_hot_low ff_cold_high sf_typ fs_typ
 CROSSING_BENCHES := trim bias startup latch strongarm
 
-# Seeds of the 30-seed D run at tt with the largest offsets of both signs.
-SEARCH_SEEDS     ?= 1,2,3,4,5,6
+# Seeds of the 30-seed mismatch-groups run at tt, the three largest offsets of
+# each sign, in the order of benches/mismatch.py spread_order.
+SEARCH_SEEDS     ?= 17,19,3,2,4,24
 
 .PHONY: mismatch-groups search-mismatch crossings
 

@@ -7,8 +7,12 @@
 Runs in SIGNOFF_DIR with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set.
 The first deck runs entropy_core from reset with trim_search co-simulated in
 Icarus until done and 32 cycles more. The second sweeps nine codes about the
-converged code, each from its own operating point, and takes the code of the
-longest resolution time as the swept peak.
+converged code, each from its own operating point for two cycles, and takes
+the code of the longest resolution time as the swept peak.
+
+The transient starts from an operating point with the bias settled, so
+trim_search is built here with a start-up wait of STARTUP_WAIT cycles in place
+of its default, which covers the bias start-up from iref = 0.
 """
 
 import math
@@ -22,17 +26,23 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 PERIOD = 5e-9
-RESET_CYCLES = 2
+FIRST_EDGE = 1e-9
+RESET_CYCLES = 0
+STARTUP_WAIT = 2
 SEARCH_CYCLES = 126
 STREAM_CYCLES = 32
 SWEEP_HALF = 4
-VVP = ROOT / "build" / "rtl" / "trim_search.vvp"
-VVP_LINK = "trim_search.vvp"          # ngspice lowercases model strings, so a local name
+SWEEP_START = 5e-9
+SWEEP_WINDOW = 5.9e-9                 # second clock cycle of a swept code
+SWEEP_STOP = 9e-9
+RTL = ROOT / "rtl" / "trim_search.sv"
+VVP_LOCAL = "trim_search.vvp"         # ngspice lowercases model strings, so a local name
 HANG_LIMIT = 3600                     # seconds; a hung co-simulation is a failed run
 COSIM_ERRORS = ("Unable to open input file", "mismatched XSPICE", "can not be reused")
 
 CORE_NODES = ["v(xcore.in_a)", "v(xcore.in_b)", "v(xcore.q)", "v(xcore.qb)",
               "v(xcore.strobe)", "v(bit)", "v(clk)"]
+SLAVE_NODES = ["v(bitb)", "v(xcore.xff.set_n)", "v(xcore.xff.rst_n)"]
 
 
 # ------------------------------------------------------------------------------
@@ -47,7 +57,7 @@ def common_lines(header, netlist):
 .csparam vdd_cs = {{vdd}}
 
 Vdd    vdd    0 {{vdd}}
-Vclk   clk_g  0 pulse(0 {{vdd}} 1n 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})
+Vclk   clk_g  0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})
 Rclk   clk_g  clk_r 100
 Xclk   clk    clk_r vdd 0 sg13g2_buf_4
 Iref   vdd    iref 8u
@@ -57,18 +67,25 @@ Xcore clk iref code0 code1 code2 code3 code4 code5 code6 bit bitb vdd 0 entropy_
 """
 
 
-STOP = (RESET_CYCLES + SEARCH_CYCLES + STREAM_CYCLES + 3) * PERIOD
+RELEASE = FIRST_EDGE + RESET_CYCLES * PERIOD + 2.5e-9
+
+# the clock edge after the stream's last sample, and half a cycle more
+STOP = FIRST_EDGE + (RESET_CYCLES + STARTUP_WAIT + SEARCH_CYCLES + STREAM_CYCLES + 1) * PERIOD \
+    + PERIOD / 2
 
 
 def loop_deck(header, netlist):
     stop = STOP
-    nodes = " ".join(CORE_NODES + [f"v(lcode{k})" for k in range(7)] + ["v(done)"])
+    nodes = " ".join(CORE_NODES + SLAVE_NODES + [f"v(lcode{k})" for k in range(7)] + ["v(done)"])
     return f"""search loop: entropy_core with trim_search in the loop
 {common_lines(header, netlist)}
-* reset asserted by a falling edge, so Icarus sees it, and released on a falling clock edge
-Vrst   rst_n  0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.35n 0 {RESET_CYCLES * PERIOD + 3.5e-9:.4g} 0 {RESET_CYCLES * PERIOD + 3.55e-9:.4g} {{vdd}})
+* trim_search is built with a start-up wait of {STARTUP_WAIT} cycles, not its default,
+* because the transient starts from an operating point with the bias settled.
+* Reset is asserted by a falling edge, so Icarus sees it, and released on a
+* falling clock edge.
+Vrst   rst_n  0 pwl(0 {{vdd}} 0.3n {{vdd}} 0.35n 0 {RELEASE:.4g} 0 {RELEASE + 50e-12:.4g} {{vdd}})
 Xlogic clk rst_n bit lcode0 lcode1 lcode2 lcode3 lcode4 lcode5 lcode6 done vdd 0 trim_search_cosim
-+ vvp="{VVP_LINK}"
++ vvp="{VVP_LOCAL}"
 {''.join(f'Xb{k} code{k} lcode{k} vdd 0 sg13g2_buf_1{chr(10)}' for k in range(7))}
 .include {ROOT / 'benches' / 'lib' / 'trim_search_cosim.spice'}
 
@@ -85,15 +102,13 @@ wrdata loop.txt {nodes}
 
 
 def sweep_deck(header, netlist, codes):
-    bits = "\n".join(
-        f"Vc{k} c{k}_g 0 {{vdd*(floor(code/{2 ** k}) - 2*floor(code/{2 ** (k + 1)}))}}\n"
-        f"Xb{k} code{k} c{k}_g vdd 0 sg13g2_buf_1" for k in range(7))
     nodes = " ".join(CORE_NODES)
     return f"""search sweep: codes about the converged code
 .param code = 64
 {common_lines(header, netlist)}
-{bits}
-Xload bit_q bit vdd 0 sg13g2_buf_1
+.include {ROOT / 'benches' / 'lib' / 'code_drive.spice'}
+Xcode  code0 code1 code2 code3 code4 code5 code6 vdd 0 code_drive code={{code}}
+Xload  bit_q bit vdd 0 sg13g2_buf_1
 
 .control
 set wr_singlescale
@@ -103,7 +118,7 @@ save {nodes}
 foreach codev {' '.join(str(code) for code in codes)}
   alterparam code = $codev
   reset
-  tran 10p 16n 10n
+  tran 10p {SWEEP_STOP:.4g} {SWEEP_START:.4g}
   wrdata sweep_{{$codev}}.txt {nodes}
   setplot const
   destroy all
@@ -137,8 +152,9 @@ def clock_edges(time, clk, vdd):
 
 
 def loop_figures(path, vdd, stop):
-    """Converged code, cycle of done and per-cycle capture of the stream."""
-    data = measure.read_wrdata(path, CORE_NODES + ["v(done)"] + [f"v(lcode{k})" for k in range(7)])
+    """Converged code, cycle of done, and capture and bit timing of the stream."""
+    data = measure.read_wrdata(path, CORE_NODES + SLAVE_NODES + ["v(done)"]
+                               + [f"v(lcode{k})" for k in range(7)])
     time = data["time"]
     if time[-1] < 0.999 * stop:
         raise measure.MeasureError(f"{path}: transient ended at {time[-1]:.4g} s of {stop:.4g} s")
@@ -146,15 +162,14 @@ def loop_figures(path, vdd, stop):
     done_times = measure.crossings(time, data["v(done)"], vdd / 2, "rise")
     if done_times.size == 0:
         return {"done": False, "code": None, "search_cycles": None, "bits": [],
-                "good": 0, "faults": 1}
+                "good": 0, "faults": 1, "bit_setup": math.inf}
     t_done = float(done_times[0])
 
     def level_at(name, instant):
         return float(measure.np.interp(instant, time, data[name]))
 
     code = sum((level_at(f"v(lcode{k})", t_done + 1e-9) > vdd / 2) << k for k in range(7))
-    release = (RESET_CYCLES * PERIOD + 3.5e-9)
-    search_cycles = int(((edges > release) & (edges < t_done)).sum())
+    search_cycles = int(((edges > RELEASE) & (edges < t_done)).sum()) - STARTUP_WAIT
 
     # stream: cycles whose clock edge follows done
     after = edges[edges > t_done]
@@ -164,7 +179,8 @@ def loop_figures(path, vdd, stop):
         good += 1 if captured else 0
         bits.append(value)
     return {"done": True, "code": code, "search_cycles": search_cycles,
-            "bits": bits, "good": good, "faults": STREAM_CYCLES - good}
+            "bits": bits, "good": good, "faults": STREAM_CYCLES - good,
+            "bit_setup": bit_setup(data, edges, after[:STREAM_CYCLES], vdd)}
 
 
 def capture_ok(data, start, sample, vdd):
@@ -190,16 +206,67 @@ def capture_ok(data, start, sample, vdd):
     return captured == decided, int(captured)
 
 
+def slave_timing(data, start, sample, vdd):
+    """Write time of the slave and time of its last output change in one cycle.
+
+    The slave is written when the winning sense output falls through vdd/2
+    after the strobe rises. The change is the last crossing of bit or bitb
+    before the next edge, None where the bit holds. The write time is inf when
+    the slave is not written before the next edge.
+    """
+    time = data["time"]
+    half = vdd / 2
+    try:
+        strobe_fall = measure.first_crossing(time, data["v(xcore.strobe)"], half, "fall", start)
+        strobe_rise = measure.first_crossing(time, data["v(xcore.strobe)"], half, "rise", strobe_fall)
+        sense = measure.np.minimum(data["v(xcore.xff.set_n)"], data["v(xcore.xff.rst_n)"])
+        written = measure.first_crossing(time, sense, half, "fall", strobe_rise)
+    except measure.MeasureError:
+        return math.inf, None
+    if written > sample:
+        return math.inf, None
+    inside = []
+    for name in ("v(bit)", "v(bitb)"):
+        for edge in ("rise", "fall"):
+            times = measure.crossings(time, data[name], half, edge)
+            times = times[(times > start) & (times < sample)]
+            if times.size:
+                inside.append(float(times.max()))
+    return written, (max(inside) if inside else None)
+
+
+def bit_setup(data, edges, stream_starts, vdd):
+    """Worst time from a stream cycle's clock edge to the bit settled at the slave.
+
+    A noiseless stream often repeats one bit, so the slave's own delay from
+    its write to a change of the bit, the longest seen in any cycle after
+    the release, is added to the write time of each stream cycle. inf when
+    no cycle changes the bit.
+    """
+    timing = {float(start): slave_timing(data, start, sample, vdd)
+              for start, sample in zip(edges[:-1], edges[1:]) if start > RELEASE}
+    delays = [change - written for written, change in timing.values()
+              if change is not None and math.isfinite(written)]
+    if not delays:
+        return math.inf
+    slave = max(delays)
+    settle = []
+    for start in stream_starts:
+        written, change = timing[float(start)]
+        settle.append(max(written + slave, change or -math.inf) - start)
+    return measure.worst(settle)
+
+
 def sweep_figures(folder, codes, vdd):
-    """Resolution time and bit of each swept code, third cycle."""
+    """Resolution time and D of each swept code, second cycle."""
     table = {}
     for code in codes:
         data = measure.read_wrdata(folder / f"sweep_{code}.txt", CORE_NODES)
         time = data["time"]
         t_res = measure.resolution_time(time, data["v(xcore.in_a)"], data["v(xcore.in_b)"],
                                         data["v(xcore.q)"], data["v(xcore.qb)"], vdd,
-                                        10.9e-9, 13.9e-9)
-        d = measure.skew(time, data["v(xcore.in_a)"], data["v(xcore.in_b)"], vdd, 10.9e-9)
+                                        SWEEP_WINDOW, SWEEP_WINDOW + 3e-9)
+        d = measure.skew(time, data["v(xcore.in_a)"], data["v(xcore.in_b)"], vdd, SWEEP_WINDOW)
         table[code] = {"t_res": t_res, "d": d}
     return table
 
@@ -224,14 +291,12 @@ def main():
     except (KeyError, ValueError) as error:
         print(f"search: environment incomplete ({error})", file=sys.stderr)
         return 2
-    if not VVP.exists():
-        print(f"search: {VVP} is missing; run make rtl", file=sys.stderr)
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", f"-Ptrim_search.STARTUP_CYCLES={STARTUP_WAIT}",
+                            "-s", "trim_search", "-o", str(folder / VVP_LOCAL), str(RTL)],
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        print(f"search: iverilog failed on {RTL}: {build.stderr.strip()}", file=sys.stderr)
         return 2
-
-    link = folder / VVP_LINK
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(VVP)
 
     try:
         loop = folder / "loop.sp"
@@ -262,6 +327,7 @@ def main():
                                                   if bit is not None))
     if result["done"]:
         print(f"converged_code = {result['code']}")
+        print(f"startup_wait_cycles = {STARTUP_WAIT}")
         print(f"search_cycles = {result['search_cycles']}")
         print(f"residual_codes = {abs(result['code'] - peak)}")
     else:
@@ -269,6 +335,7 @@ def main():
     print(f"swept_peak_code = {peak}")
     print(f"stream_faults = {result['faults']}")
     print(f"raw_rate_mbps = {result['good'] / (STREAM_CYCLES * PERIOD) / 1e6:.6g}")
+    print(f"bit_setup_ns = {result['bit_setup'] * 1e9:.6g}")
     return 0
 
 

@@ -3,6 +3,8 @@ trim: delay difference over all codes, splitter to latch
 * trim.sp    Delay difference D over the 128 trim codes
 * ==============================================================================
 
+.include benches/lib/code_drive.spice
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
@@ -20,28 +22,16 @@ Xclk   clk    clk_r  vdd 0 sg13g2_buf_2
 Iref   vdd    iref   8u
 Rref   vdd    iref   10meg
 
-* Breakpoints every 10 ps from the third edge to the latest input rise hold the
-* time step there, because a free 20 ps step left up to 0.5 ps of noise on D.
-Vstep  guard  0      pulse(0 1m 10.55n 10p 10p 1f 20p 55)
+* Breakpoints every 7 ps from the third edge to the latest input rise keep the
+* time step under 3 ps there. A free 20 ps step left up to 0.5 ps of noise on
+* D, and 10 ps breakpoints up to 0.05 ps.
+Vstep  guard  0      pulse(0 1m 10.6n 7p 7p 7p 28p 34)
 Rstep  guard  0      1k
 
 * ------------------------------------------------------------------------------
 * Code bits through kit cells
 * ------------------------------------------------------------------------------
-Vc0    c0_g   0      {vdd*(floor(code/1)  - 2*floor(code/2))}
-Vc1    c1_g   0      {vdd*(floor(code/2)  - 2*floor(code/4))}
-Vc2    c2_g   0      {vdd*(floor(code/4)  - 2*floor(code/8))}
-Vc3    c3_g   0      {vdd*(floor(code/8)  - 2*floor(code/16))}
-Vc4    c4_g   0      {vdd*(floor(code/16) - 2*floor(code/32))}
-Vc5    c5_g   0      {vdd*(floor(code/32) - 2*floor(code/64))}
-Vc6    c6_g   0      {vdd*(floor(code/64) - 2*floor(code/128))}
-Xb0    code0  c0_g   vdd 0 sg13g2_buf_1
-Xb1    code1  c1_g   vdd 0 sg13g2_buf_1
-Xb2    code2  c2_g   vdd 0 sg13g2_buf_1
-Xb3    code3  c3_g   vdd 0 sg13g2_buf_1
-Xb4    code4  c4_g   vdd 0 sg13g2_buf_1
-Xb5    code5  c5_g   vdd 0 sg13g2_buf_1
-Xb6    code6  c6_g   vdd 0 sg13g2_buf_1
+Xcode  code0 code1 code2 code3 code4 code5 code6 vdd 0 code_drive code={code}
 
 * ------------------------------------------------------------------------------
 * Trim path and its loads
@@ -52,12 +42,9 @@ Xdac   code0 code1 code2 code3 code4 code5 code6 bias_dac tail_a tail_b vdd 0 tr
 Xpair  edge_a edge_b edge_s bias_n bias_p tail_a tail_b in_a in_b strobe vdd 0 delay_pair
 Xlatch in_a in_b q qb vdd 0 nand_latch
 
-* stand-in for the sense amplifier
-Xq1    q_n1   q      vdd 0 sg13g2_inv_1
-Xq2    q_n2   q      vdd 0 sg13g2_inv_1
-Xqb1   qb_n1  qb     vdd 0 sg13g2_inv_1
-Xqb2   qb_n2  qb     vdd 0 sg13g2_inv_1
-Xstr   str_n  strobe vdd 0 sg13g2_inv_2
+* sense amplifier as in the top level, its bit loaded by a kit cell
+Xff    qb q strobe bit bitb vdd 0 strongarm_ff
+Xload  bit_q  bit    vdd 0 sg13g2_buf_1
 
 * wire loads as in the top level
 Cw_edge_a  edge_a   0 3f
@@ -73,6 +60,7 @@ Cw_tail_b  tail_b   0 6f
 Cw_bias_n  bias_n   0 7.5f
 Cw_bias_d  bias_dac 0 7.5f
 Cw_bias_p  bias_p   0 7.5f
+Cw_bit     bit      0 3f
 
 .control
 save v(in_a) v(in_b) v(strobe) v(edge_a) v(edge_b) v(tail_a) v(tail_b) v(xpair.restore_a) v(xpair.restore_b)
@@ -90,21 +78,22 @@ set slot = 0
 * Sweep, each code from its own operating point
 * ------------------------------------------------------------------------------
 * Only codes 0, 64 and 127 run on to the third falling edge for the strobe
-* timing, the others stop after the third rising edge to save CPU time.
+* timing, the others stop after the third rising edge to save CPU time. D is
+* measured as one skew, since a difference of two printed times is rounded
+* to 10 fs.
 let c = 0
 while c < 128
   set codev = "$&c"
   alterparam code = $codev
   reset
   if c = 0 | c = 64 | c = 127
-    tran 20p 14.5n
+    tran 20p 15.5n
   else
-    tran 20p 11.8n
+    tran 20p 11.6n
   end
 
-  meas tran ta when v(in_a)=half rise=3
-  meas tran tb when v(in_b)=half rise=3
-  let dcode[$codev] = (tb - ta) * 1e12
+  meas tran skew trig v(in_a) val=half rise=3 targ v(in_b) val=half rise=3
+  let dcode[$codev] = skew * 1e12
 
   meas tran tea when v(edge_a)=low rise=3
   meas tran teb when v(edge_b)=low rise=3
@@ -119,6 +108,8 @@ while c < 128
   let swing[$codev] = max(max(va0 - vamin, vamax - va0), max(vb0 - vbmin, vbmax - vb0)) * 1e3
 
   if c = 0 | c = 64 | c = 127
+    meas tran ta when v(in_a)=half rise=3
+    meas tran tb when v(in_b)=half rise=3
     meas tran tsf when v(strobe)=half fall=3
     meas tran tsr when v(strobe)=half rise=3
     meas tran tfa when v(in_a)=half fall=3

@@ -25,9 +25,11 @@ the amplifier coupled through its internal nodes and input pair into q and qb
 their own (+0.044 ps, seen with the strobe held low). Widening the
 amplifier's precharge devices of dp and dn to 1.0 um and returning its
 regenerative NMOS pair to 1.0 um brought history_ps to one bisection step (0.005 ps) at tt, ss_cold and ff_hot.
-The two effects balance rather than vanish, so the mismatch run must keep
-checking it. The strobe is also formed so that precharge ends before the
-latch inputs rise (section 2.1).
+The two effects balance rather than vanish. The row history judges the latch
+bench without mismatch at tt, ss_cold and ff_hot, and no mismatch run of it is
+made, because its 32 transients cost about 1.6 CPU-minutes a sample and 30
+samples would take a third of the CI budget. The strobe is also formed so that
+precharge ends before the latch inputs rise (section 2.1).
 
 1.3 Slow latch at ss_cold
 -------------------------
@@ -41,6 +43,19 @@ input.
 The skew taken as the difference of two printed measurements came out in whole
 femtoseconds, because a printed value carries seven digits. The bench measures
 the skew directly with one trig/targ measurement.
+
+1.5 Bit setup against a fixed strobe
+------------------------------------
+The latch bench took the bit settling against a strobe from a fixed source
+at 2.70 ns and read 3.11 ns at ss_cold, while the core's strobe rises 3.21 ns
+after the clock there. The row bit_setup now takes the loop of the ``search``
+bench. For each of the 32 stream cycles it measures from the clock edge to
+the write of the slave, when the winning sense output falls through VDD/2,
+and adds the longest delay from a write to a change of the bit seen anywhere
+in the run. The noiseless stream repeats one bit, so that delay, 0.18 ns at
+ss_cold, comes from the search cycles. The figure is 3.21 ns at tt, 3.54 ns at
+ss_cold and 3.09 ns at ff_hot (schematic of the first cut at commit ee4e422,
+``signoff sim`` of the ``search`` bench).
 
 2 Trim path
 ===========
@@ -98,9 +113,20 @@ at least 187 ps at the three corners (``trim`` bench).
 2.8 Numerical noise in D
 ------------------------
 A free 20 ps time step left 0.3 to 0.5 ps of run-to-run noise in D, and
-step_max read 1.22 ps at ff_hot. The trim bench sets 10 ps breakpoints from the
-third clock edge until after the latest input rise. The guard was widened
-once after it ended before the input rise at ss_cold.
+step_max read 1.22 ps at ff_hot. Breakpoints every 10 ps with a 1 fs plateau,
+from the third clock edge until after the latest input rise, removed the
+noise but still overstated the steps beside mid-code. Against a run with
+breakpoints every 2 ps they read 0.915 ps for 62 to 63 where that run gives
+0.871 ps, and 0.734 ps for the 63 to 64 carry where it gives 0.684 ps. The
+trim, carry and hold benches now place breakpoints every 7 ps over 0.95 ns
+from 0.1 ns after the measured source edge, which keeps the time step under
+3 ps there. Their steps lie within 0.021 ps of the 2 ps run over codes 56 to
+72 at ff_hot, within 0.004 ps at ss_cold, and within 0.008 ps over codes 0 to
+16 at ss_cold, with about a quarter fewer Newton iterations than the 10 ps
+guard. D is taken as one trig and targ skew (note 1.4), since the difference
+of two printed times is rounded to 10 fs. These figures come from plain
+ngspice runs of copies of the trim deck that ``signoff sim`` wrote
+(schematic of the first cut at commit ee4e422).
 
 2.9 Tail out of saturation and slow settling
 --------------------------------------------
@@ -118,6 +144,55 @@ clock at tt, 0.83 ns at ss_cold and 0.53 ns at ff_hot rather than the planned
 0.40 ns (schematic, ``search`` bench runs of ``signoff sim``, measured from the
 bench clock buffer's output). The node slews more slowly with the cascode and
 the arming logic on it. The strobe window and lead still hold.
+
+2.11 Peak offset over the limit
+-------------------------------
+The 30-seed run of the ``resolution`` bench at tt gave a sigma of 12.08 ps for
+the peak offset against the 10 ps limit (schematic, CI run of ``signoff run``).
+The seeds lay between -19 and +25 ps with a mean of 3.0 ps, inside the trim
+reach, so the search still finds the peak. The budget of 4.8 ps assumed a
+restoring inverter with half of the node capacitance in its gate, but the
+inverters are 0.3 um by 0.3 um NMOS and 1.2 um by 0.13 um PMOS, and the
+steering path added an arming NAND and an inverter of minimum devices whose
+delays enter D directly. Both are suspected, by hand estimate, and the
+per-group mismatch run that would separate them has not been run. Enlarging
+them raises the node capacitance, so the trim current must be retuned with
+them. This is the first recorded attempt at the row, which stays in
+``signoff/pending``.
+
+2.12 Bias start-up slower than the search
+-----------------------------------------
+bias_dac carries the gates of every DAC sink and of the DAC diode, fed by one
+branch of the pull-up diode, so the DAC current settles slowly after iref
+appears. The ``startup`` bench steps iref on from 0 through a 10 ns edge at
+code 127 and measures the time for the DAC current into tail_a and for the
+tail current to come within 1% of their final values. The table gives the
+DAC times, which are the longer ones (schematic, ``signoff sim`` of the
+``startup`` bench, on the first cut at commit ee4e422 with a 0.5 uA feed and
+on the redesign at commit ca23757 with a 1 uA feed).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - First cut
+     - Redesign
+   * - tt
+     - 24.08 us
+     - 7.79 us
+   * - ss_cold
+     - 20.50 us
+     - 6.62 us
+   * - ff_hot
+     - 28.69 us
+     - 8.95 us
+
+The tail current settles within 1.4 us at every corner. A search released at
+power-up takes 0.63 us and would trim against an unsettled DAC, so
+trim_search waits STARTUP_CYCLES after reset before its first step, with the
+code at 64 and done low. The default of 4096 cycles is 20.48 us at 5 ns,
+2.3 times the slowest figure of the redesign, and the row bias_startup holds
+the start-up within half the wait. The first cut would miss that row.
 
 3 Logic and co-simulation
 =========================
@@ -146,6 +221,15 @@ drop it at 0.35 ns, so the asynchronous reset acts at once.
 separate checks returned 0. The cause is not understood. The testbench uses a
 reduction XOR compared with ``1'bx``.
 
+3.5 Short start-up wait in the search bench
+-------------------------------------------
+The whole-circuit transient of the ``search`` bench starts from an operating
+point with the bias already settled, and 4096 wait cycles would add 20 us of
+simulation. The bench therefore builds trim_search with STARTUP_CYCLES = 2 in
+its run folder and co-simulates that build, and its search ends 128 cycles
+after the release of rst_n. The default wait is checked in Icarus by the RTL
+testbench, and the co-simulation test builds a wait of 6 cycles.
+
 4 Benches
 =========
 
@@ -168,32 +252,45 @@ The first peak fit kept a margin of 1e-9 inside its bracket, larger than the
 bracket of about 1 ps, so it failed on a peak below the midpoint. Its test with
 a peak at -0.61 ps found this. The margin is now a millionth of the bracket.
 
-2.11 Peak offset over the limit
--------------------------------
-The 30-seed run of the ``resolution`` bench at tt gave a sigma of 12.08 ps for
-the peak offset against the 10 ps limit (schematic, CI run of ``signoff run``).
-The seeds lay between -19 and +25 ps with a mean of 3.0 ps, inside the trim
-reach, so the search still finds the peak. The budget of 4.8 ps assumed a
-restoring inverter with half of the node capacitance in its gate, but the
-inverters are 0.3 um by 0.3 um NMOS and 1.2 um by 0.13 um PMOS, and the
-steering path added an arming NAND and an inverter of minimum devices whose
-delays enter D directly. Both are suspected, by hand estimate, and the
-per-group mismatch run that would separate them has not been run. Enlarging
-them raises the node capacitance, so the trim current must be retuned with
-them. This is the first recorded attempt at the row, which stays in
-``signoff/pending``.
+4.4 Pulse guard with a zero plateau
+-----------------------------------
+A breakpoint pulse written with a zero plateau gave breakpoints in its first
+period only, and the rest of the window ran on the free 20 ps step. The guard
+is a pulse with equal 7 ps rise, plateau and fall in a 28 ps period.
+
+4.5 Second edge from the operating point
+----------------------------------------
+The slow nodes of the pair's bias still move during the first cycles, so D at
+the second rising edge is about 2% larger in magnitude than after many
+cycles, -52.68 ps against -51.69 ps at code 0 and ss_cold. The error is
+nearly equal for neighbouring codes. At ff_hot the 31 to 32 step read 0.725 ps
+at the second edge, 0.747 ps at the third and 0.724 ps at the fourth, from
+plain ngspice runs with a 4 or 5 ps time step of copies of the trim deck. The
+four carry steps of the ``carry`` deck at the second edge lay within 0.023 ps
+of those at the third edge at tt, ss_cold and ff_hot. All of these runs are
+on the schematic of the first cut at commit ee4e422. The carry bench, the
+resolution bench and the sweep of the search bench therefore measure the
+second edge, since their figures rest on steps or on D near the peak. The
+trim bench loads the latch with the StrongARM, whose first decision from the
+operating point differs, and its second-edge steps at ff_hot came out up to
+0.05 ps larger than its third-edge steps (0.935 against 0.901 ps for
+step_max, ``signoff sim`` of both versions), so it measures the third edge.
 
 5 Review runs
 =============
 
 5.1 Code settling
 -----------------
-``make hold`` runs the ``hold`` bench at the three corners. It switches the
-code through kit cells at a clock edge and compares D after a 2-cycle hold with
-D after a 10-cycle hold at 31 to 32, 63 to 64 and 95 to 96. The largest
-difference was 0.05 ps at tt, 0.05 ps at ss_cold and 0.06 ps at ff_hot,
-against 0.1 ps (schematic, ``signoff sim`` of the ``hold`` bench). The row
-code_settling holds it in CI.
+The ``hold`` bench switches the code through kit cells on the second clock
+edge and compares D at the fourth edge with D of the new code from its own
+operating point at the same edge, at 31 to 32, 63 to 64 and 95 to 96. The
+largest difference was 0.078 ps at tt, 0.078 ps at ss_cold and 0.091 ps at
+ff_hot, against 0.1 ps (schematic of the first cut at commit ee4e422,
+``signoff sim`` of the ``hold`` bench),
+and the row code_settling holds it. The earlier comparison with a 10-cycle
+hold in the same transient gave 0.05 ps at tt and ss_cold and 0.06 ps at
+ff_hot, because D had not settled fully after ten cycles either. ``make
+hold`` runs the bench at the three corners.
 
 5.2 Carry steps under mismatch
 ------------------------------
@@ -203,46 +300,86 @@ steps lay between 0.61 and 0.87 ps with no reversal. A DAC unit is a stack of
 four 0.5 um by 15 um devices (30 um2 of gate), which gives about 0.96% current
 sigma per unit and 0.11 LSB (0.085 ps) of sigma on the 63 to 64 carry by hand.
 The DAC sinks hold 3810 um2 of gate. The rows carry_step and carry_monotonic
-run 30 fixed seeds at tt in CI.
+run 30 fixed seeds at tt and at ff_hot, where the nominal step is largest.
+Over the 30 seeds the largest step was 0.907 ps at tt and 0.871 ps at
+ff_hot, with no reversal (schematic of the first cut at commit ee4e422,
+``signoff sim`` of the ``carry`` bench).
 
-5.3 Unit against base current
+5.3 Width spread drawn once per instance
+----------------------------------------
+The kit draws the absolute width and length spread of a device once per
+instance, so a multi-finger instance gets one draw for all of its fingers,
+which is 1/sqrt(ng) of the width spread that the fingers have on silicon.
+The DAC bits and the tails are single instances of up to 64 fingers, so the
+schematic mismatch runs understate the carry sigma by about 10% and the tail
+pair's term of the peak offset by about half. The extracted layout, in which
+each finger is its own device, draws each finger.
+
+5.4 Unit against base current
 -----------------------------
 The ``bias`` bench gives a DAC unit of 21.26 nA and a base current of
 14.21 uA at tt, 20.46 nA and 13.95 uA at ss_cold, and 21.79 nA and 14.44 uA at
 ff_hot. The unit ratio lies 3.4% above the design ratio of 20/384 at tt and
 moves by -1.9% and +0.9% over the corners (schematic).
 
-5.4 CPU time at ss_cold
+5.5 CPU time at ss_cold
 -----------------------
-The CPU time of one run of each bench at ss_cold, on one thread, from
-``signoff sim``:
+The CPU time, user and system, of one run of each bench at ss_cold without
+mismatch is given below for the first cut's benches and for this version,
+from ``signoff sim`` under ``/usr/bin/time`` on the schematic of the first cut
+at commit ee4e422. The machine was shared with other simulations, and a
+repeated run moved by up to 20%.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU time
+     - First cut
+     - This version
    * - trim
-     - 14 min 10 s
+     - 820 s
+     - 703 s
    * - search
-     - 6 min 52 s
+     - 428 s
+     - 350 s
+   * - power
+     - 132 s
+     - 60 s
    * - latch
-     - 1 min 43 s
-   * - hold
-     - 1 min 15 s
-   * - carry
-     - 1 min 5 s
+     - 95 s
+     - 103 s
    * - resolution
-     - 56 s
+     - 67 s
+     - 27 s
+   * - hold
+     - 62 s
+     - 34 s
+   * - carry
+     - 52 s
+     - 32 s
    * - noise
-     - 9 s
+     - 11 s
+     - 14 s
    * - strongarm
-     - 7 s
+     - 5 s
+     - 5 s
    * - bias
-     - 2 s
+     - 3 s
+     - 3 s
+   * - startup
+     -
+     - 4 s
 
-The trim and search figures come from ``signoff sim`` runs of one process.
-The others are the wall times of the runs at ss_cold within the CI run of
-``signoff run``, which ran eight simulations at a time on eight cores, so they
-are close to the CPU time of one thread. The whole CI run took about 21
-minutes, of which ``signoff run`` took 19.
+The trim bench now loads the latch with the StrongARM, which costs about 11%
+of its time. The latch, noise, strongarm and bias benches are unchanged apart
+from the code drivers, so their differences show the spread of the
+measurement. The power bench runs at a 20 ps step, which moved the tt figure
+from 158.73 to 158.55 uW. A 30-seed run at tt took 1018 s for the
+``resolution`` bench, which now walks from the code that D predicts in 6 to 9
+runs a seed, and 1007 s for the ``carry`` bench.
+
+Summed over the runs of ``signoff run`` (three corners, the 30-seed rows at
+tt and, for the carry rows, at ff_hot, and the baseline and planted run of
+the bit-5 fault), these figures give about 118 CPU-minutes for the
+configuration, of which 16 are the new ff_hot carry seeds. This is an
+estimate from the single runs above, not a timed CI run.

@@ -4,9 +4,10 @@ Paired-Edge Entropy Source, Design Review
 
 The plan was reviewed before design by reviewers who had only the
 requirements and the plan, and a second reading of the plan added R9 and R10.
-Each finding is a failing case worked through by hand. The table below gives
-the case, its severity, the fix taken and the test or run that covers it. A
-row of the project's own configuration is named as ``BENCH.FIGURE``.
+Each finding is a failing case worked through by hand. The first cut was
+reviewed again once it ran, which added R12 to R20. The table below gives the
+case, its severity, the fix taken and the test or run that covers it. A row
+of the project's own configuration is named as ``BENCH.FIGURE``.
 
 .. list-table::
    :header-rows: 1
@@ -42,8 +43,9 @@ row of the project's own configuration is named as ``BENCH.FIGURE``.
      - Replica pull-up at twice the current, so the strobe leads the reset by
        half the pull-up delay.
      - Rows strobe_window (at least 2.1 ns) and strobe_lead (at least 0.1 ns)
-       from the ``resolution`` bench, at the three corners and over the 30
-       seeds. The sf and fs crossings are not run yet.
+       from the ``resolution`` bench at the three corners, and their rows
+       strobe_window_mismatch and strobe_lead_mismatch over the 30 seeds at
+       tt. The sf and fs crossings are not run yet.
    * - R4
      - With the kit's mismatch the first plan's current sources, trip point
        and PMOS outputs gave about 12 ps of peak offset against the 10 ps row.
@@ -61,8 +63,9 @@ row of the project's own configuration is named as ``BENCH.FIGURE``.
      - blocks trim_monotonic and trim_step
      - DAC sinks add their current at the tail nodes, so no gate moves, and
        each trim code starts from its own operating point.
-     - ``make hold``: 2-cycle against 10-cycle holds at 31 to 32, 63 to 64 and
-       95 to 96, results in the design notes.
+     - Row code_settling (``hold.hold_delta_max_ps`` at most 0.1 ps): D two
+       cycles after the change against D of the new code from its own
+       operating point, at 31 to 32, 63 to 64 and 95 to 96.
    * - R6
      - A 1:1515 ratio of a narrow unit against a wide reference drifts with the
        narrow-width term, giving 0.51 to 1.2 ps steps over corners.
@@ -89,9 +92,10 @@ row of the project's own configuration is named as ``BENCH.FIGURE``.
      - correlates successive bits, no locked row sees it
      - Strobe = NOR(stage S output, edge_s), with equal dummy NOR inputs on
        edge_a and edge_b, so precharge ends before the race.
-     - Row precharge_lead (``resolution.precharge_lead_ns`` at least 0.15 ns),
-       and history_ps of the ``latch`` bench (peak after a 1 against after a
-       0) at the three corners.
+     - Row precharge_lead (``resolution.precharge_lead_ns`` at least 0.15 ns)
+       at the three corners and precharge_lead_mismatch over 30 seeds at tt,
+       and row history (``latch.history_abs_ps``, peak after a 1 against
+       after a 0) at the three corners without mismatch.
    * - R10
      - With 1% on the 64-unit sink the 63 to 64 carry step has a sigma of
        0.9 LSB, so about 38% of parts exceed 1.0 ps and 13% step backwards,
@@ -99,4 +103,63 @@ row of the project's own configuration is named as ``BENCH.FIGURE``.
      - blocks trim_step and trim_monotonic on real parts
      - DAC units sized for a carry step sigma near 0.1 LSB.
      - Rows carry_step and carry_monotonic on the ``carry`` bench, 30 fixed
-       seeds at tt.
+       seeds at tt and at ff_hot.
+   * - R12
+     - ``make`` on a fresh clone ended in a make error although the search
+       converged and streamed, because ``signoff sim`` exits 1 while the
+       model rows of the ``search`` bench have no figure.
+     - degrades the main job
+     - The main target judges the run by the bench's own figures against
+       the limits of search_residual, function_corners and
+       function_typical, and fails on a missing or unparsed figure.
+     - ``make`` on a fresh clone, and ``tests/test_judge_search.py``.
+   * - R13
+     - A clean-clone CI took 147 CPU-minutes on 8 cores, 14 of them for the
+       trim bench at one corner and 7 for the search bench, before layout
+       and extracted runs add theirs.
+     - degrades the 30-minute aim
+     - Shorter transients with every check kept: fewer cycles from the
+       operating point where the figure allows it, breakpoints only around
+       the measured edge, an own-operating-point reference for the hold.
+     - CPU time of each bench at ss_cold in the design notes.
+   * - R14
+     - bias_dac of the first cut settles to 1% 20 us to 29 us after iref, while the
+       search takes 0.63 us, so a search released at power-up finds no trim.
+     - weakens search_residual and function from reset
+     - trim_search waits 4096 cycles after reset before its first step,
+       and the pins in the README state the wait.
+     - Row bias_startup on the ``startup`` bench at the three corners, and
+       the wait in the RTL and co-simulation tests.
+   * - R15
+     - The carry rows ran under mismatch at tt only, while the nominal step
+       is largest at ff_hot.
+     - weakens trim_step and trim_monotonic on real parts
+     - Carry rows under mismatch at ff_hot as well.
+     - carry_step and carry_monotonic, 30 seeds at tt and ff_hot.
+   * - R16
+     - strobe_lead, precharge_lead and history were said to hold under
+       mismatch, but their rows judged one nominal run.
+     - weakens the strobe and history claims
+     - Sampled rows for the strobe figures, and design notes 1.2 states
+       that history runs without mismatch.
+     - strobe_window_mismatch, strobe_lead_mismatch and
+       precharge_lead_mismatch, 30 seeds at tt.
+   * - R17
+     - bit_setup was taken against a strobe from a fixed source, which rises
+       about 0.4 ns earlier than the core's strobe at ss_cold.
+     - minor
+     - bit_setup is measured from the clock edge in the whole circuit.
+     - Row bit_setup on ``search.bit_setup_ns`` at the three corners.
+   * - R18
+     - The trim bench loaded q and qb with inverters in place of the
+       StrongARM, whose kickback and load differ.
+     - minor
+     - The trim bench loads q and qb with strongarm_ff.
+     - Trim rows at the three corners.
+   * - R20
+     - The kit draws its absolute width spread once per instance, so a
+       multi-finger DAC bit or tail gets 1/sqrt(ng) of its width spread.
+     - minor
+     - Stated in the design notes beside the carry budget. The extracted
+       layout draws each finger.
+     - Carry rows, and peak_offset on the extracted layout.

@@ -5,7 +5,9 @@
 
 `timescale 1ns / 1ps
 
-module trim_search (
+module trim_search #(
+    parameter int unsigned STARTUP_CYCLES = 4096
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       raw_bit,
@@ -22,19 +24,29 @@ module trim_search (
     localparam logic [4:0] MAJORITY    = 5'd8;
     localparam logic [6:0] FIRST_TRIAL = 7'b100_0000;
 
+    // The DAC bias needs up to 9 us after iref to settle, so the first step
+    // waits STARTUP_CYCLES after reset with the code at mid-code.
+    localparam int unsigned WAIT_BITS = (STARTUP_CYCLES > 1) ? $clog2(STARTUP_CYCLES) : 1;
+    localparam logic [WAIT_BITS-1:0] WAIT_LAST =
+        (STARTUP_CYCLES > 0) ? WAIT_BITS'(STARTUP_CYCLES - 1) : '0;
+
     typedef enum logic [1:0] {
+        STARTUP,
         SETTLE,
         COUNT,
         FINISHED
     } state_t;
 
-    state_t     state;
-    logic [3:0] cycle;
-    logic [4:0] ones;
-    logic [6:0] trial;
+    localparam state_t FIRST_STATE = (STARTUP_CYCLES > 0) ? STARTUP : SETTLE;
 
-    logic [4:0] tally;
-    logic [6:0] kept;
+    state_t               state;
+    logic [WAIT_BITS-1:0] wait_count;
+    logic [3:0]           cycle;
+    logic [4:0]           ones;
+    logic [6:0]           trial;
+
+    logic [4:0]           tally;
+    logic [6:0]           kept;
 
     // ------------------------------------------------------------------------
     // Decision on the last sample
@@ -51,14 +63,23 @@ module trim_search (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= SETTLE;
-            cycle <= 4'd0;
-            ones  <= 5'd0;
-            trial <= FIRST_TRIAL;
-            code  <= FIRST_TRIAL;
-            done  <= 1'b0;
+            state      <= FIRST_STATE;
+            wait_count <= '0;
+            cycle      <= 4'd0;
+            ones       <= 5'd0;
+            trial      <= FIRST_TRIAL;
+            code       <= FIRST_TRIAL;
+            done       <= 1'b0;
         end else begin
             case (state)
+                STARTUP: begin
+                    if (wait_count == WAIT_LAST) begin
+                        state <= SETTLE;
+                    end else begin
+                        wait_count <= wait_count + 1'b1;
+                    end
+                end
+
                 SETTLE: begin
                     if (cycle == SETTLE_LAST) begin
                         state <= COUNT;

@@ -24,13 +24,20 @@ module trim_search_tb;
     logic [6:0] code;
     logic       done;
 
+    // STARTUP gives a short start-up wait; without it the default is simulated.
+`ifdef STARTUP
+    trim_search #(.STARTUP_CYCLES(`STARTUP)) dut (
+`else
     trim_search dut (
+`endif
         .clk     (clk),
         .rst_n   (rst_n),
         .raw_bit (raw_bit),
         .code    (code),
         .done    (done)
     );
+
+    integer wait_cycles;
 
     // ------------------------------------------------------------------------
     // Clock
@@ -88,18 +95,21 @@ module trim_search_tb;
     integer done_cycle;
     integer final_code;
     integer reset_held;
+    integer wait_held;
     integer held;
     integer known;
     integer done_early;
 
     task automatic run_case;
         integer n;
+        integer edge_number;
         integer start_code;
 
         reset_code = -1;
         done_cycle = -1;
         final_code = -1;
         reset_held = 1;
+        wait_held  = 1;
         held       = 1;
         known      = 1;
         done_early = 0;
@@ -126,32 +136,39 @@ module trim_search_tb;
         #0.1;
         reset_code = code_value();
 
-        // Search and hold
+        // Start-up wait, search and hold. Ones during the wait would clear
+        // bit 6 if they were counted.
         start_code = -1;
-        for (n = 1; n <= SEARCH_CYCLES + HOLD_CYCLES; n = n + 1) begin
-            if (n > SEARCH_CYCLES)
-                raw_bit = (n % 3 != 0);
-            else
-                raw_bit = stand_in(n);
-            lfsr = lfsr_next(lfsr);
+        for (n = 1; n <= wait_cycles + SEARCH_CYCLES + HOLD_CYCLES; n = n + 1) begin
+            edge_number = n - wait_cycles;
+            if (edge_number < 1)
+                raw_bit = 1'b1;
+            else if (edge_number > SEARCH_CYCLES)
+                raw_bit = (edge_number % 3 != 0);
+            else begin
+                raw_bit = stand_in(edge_number);
+                lfsr    = lfsr_next(lfsr);
+            end
             @(posedge clk);
             #0.1;
             if (unknown_outputs())
                 known = 0;
+            if (edge_number < 1 && (code_value() != 64 || done !== 1'b0))
+                wait_held = 0;
             if (done === 1'b1 && done_cycle < 0)
                 done_cycle = n;
-            if (n < SEARCH_CYCLES && done !== 1'b0)
+            if (edge_number < SEARCH_CYCLES && done !== 1'b0)
                 done_early = 1;
-            if (n == SEARCH_CYCLES)
+            if (edge_number == SEARCH_CYCLES)
                 start_code = code_value();
-            if (n > SEARCH_CYCLES && (done !== 1'b1 || code_value() != start_code))
+            if (edge_number > SEARCH_CYCLES && (done !== 1'b1 || code_value() != start_code))
                 held = 0;
             @(negedge clk);
         end
         final_code = code_value();
 
-        $display("RESULT mode=%0s param=%0d reset_code=%0d reset_held=%0d done_cycle=%0d final=%0d held=%0d known=%0d done_early=%0d",
-                 mode, param, reset_code, reset_held, done_cycle, final_code, held, known, done_early);
+        $display("RESULT mode=%0s param=%0d reset_code=%0d reset_held=%0d wait_held=%0d done_cycle=%0d final=%0d held=%0d known=%0d done_early=%0d",
+                 mode, param, reset_code, reset_held, wait_held, done_cycle, final_code, held, known, done_early);
     endtask
 
     // ------------------------------------------------------------------------
@@ -168,7 +185,7 @@ module trim_search_tb;
         raw_bit = 1'b1;
         @(negedge clk);
         rst_n   = 1'b1;
-        repeat (ABORT_CYCLES) @(posedge clk);
+        repeat (wait_cycles + ABORT_CYCLES) @(posedge clk);
         #1.2;
         code_before = code_value();
         rst_n = 1'b0;
@@ -177,6 +194,37 @@ module trim_search_tb;
         done_after = (done === 1'bx || done === 1'bz) ? -1 : done;
         $display("ABORT cycles=%0d code_before=%0d code_after=%0d done_after=%0d",
                  ABORT_CYCLES, code_before, code_after, done_after);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reset during the start-up wait
+    // ------------------------------------------------------------------------
+
+    // A reset halfway through the wait starts the whole wait again.
+    task automatic restart_case;
+        integer n;
+        integer first_part;
+        integer done_at;
+
+        first_part = (wait_cycles + 1) / 2;
+        done_at    = -1;
+        @(negedge clk);
+        rst_n   = 1'b0;
+        raw_bit = 1'b1;
+        @(negedge clk);
+        rst_n   = 1'b1;
+        repeat (first_part) @(posedge clk);
+        @(negedge clk);
+        rst_n = 1'b0;
+        @(negedge clk);
+        rst_n = 1'b1;
+        for (n = 1; n <= wait_cycles + SEARCH_CYCLES + 2 && done_at < 0; n = n + 1) begin
+            @(posedge clk);
+            #0.1;
+            if (done === 1'b1)
+                done_at = n;
+        end
+        $display("RESTART after=%0d done_cycle=%0d", first_part, done_at);
     endtask
 
     // ------------------------------------------------------------------------
@@ -195,6 +243,7 @@ module trim_search_tb;
         param   = 0;
         lfsr    = 16'h0001;
         cases   = 0;
+        wait_cycles = dut.STARTUP_CYCLES;
 
         if (!$value$plusargs("cases=%s", case_path)) begin
             $display("FATAL no +cases= given");
@@ -210,6 +259,7 @@ module trim_search_tb;
         #0.5 rst_n = 1'b0;
         #0.1;
         $display("POWERUP code=%0d done=%0d known=%0d", code, done, !unknown_outputs());
+        $display("WAIT cycles=%0d", wait_cycles);
 
         fields = $fscanf(file, "%s %d\n", mode, param);
         while (fields == 2) begin
@@ -220,6 +270,7 @@ module trim_search_tb;
         $fclose(file);
 
         abort_case();
+        restart_case();
         $display("SUMMARY cases=%0d", cases);
         $finish;
     end

@@ -24,14 +24,14 @@ def d_of(code):
 
 
 def write_run(folder, code, strobe_shift=0.0):
-    """Third cycle of one code: inputs rise at 11.4 ns, strobe per argument."""
-    time = np.arange(10.0e-9, 16.0e-9, 1e-12)
+    """Second cycle of one code: inputs rise at 6.4 ns, strobe per argument."""
+    time = np.arange(5.0e-9, 11.0e-9, 1e-12)
     d = d_of(code)
-    rise_a, rise_b = 11.4e-9, 11.4e-9 + d
+    rise_a, rise_b = 6.4e-9, 6.4e-9 + d
     ramp = lambda start: np.clip((time - start) / 40e-12 + 0.5, 0, 1) * VDD
     fall = lambda start: np.clip(0.5 - (time - start) / 40e-12, 0, 1)
-    in_a = ramp(rise_a) * np.where(time < 13.9e-9, 1, fall(13.9e-9))
-    in_b = ramp(rise_b) * np.where(time < 13.9e-9, 1, fall(13.9e-9))
+    in_a = ramp(rise_a) * np.where(time < 8.9e-9, 1, fall(8.9e-9))
+    in_b = ramp(rise_b) * np.where(time < 8.9e-9, 1, fall(8.9e-9))
     start = max(rise_a, rise_b)
     t_res = 0.2e-9 - TAU * math.log(abs(d - D_PEAK) / 1e-12)
     sign = 1.0 if d > D_PEAK else -1.0
@@ -39,7 +39,7 @@ def write_run(folder, code, strobe_shift=0.0):
     split = np.minimum(growth, VDD) * (time > start)
     q = VDD - np.where(sign > 0, split, 0)
     qb = VDD - np.where(sign < 0, split, 0)
-    strobe_fall, strobe_rise = 11.1e-9 + strobe_shift, 13.78e-9 + strobe_shift
+    strobe_fall, strobe_rise = 6.1e-9 + strobe_shift, 8.78e-9 + strobe_shift
     strobe = VDD * np.where((time > strobe_fall) & (time < strobe_rise), 0, 1.0)
     bit = np.full_like(time, VDD if sign > 0 else 0.0)
     with open(folder / f"run_{code}.txt", "w") as handle:
@@ -71,15 +71,15 @@ def test_known_peak_and_timing(tmp_path):
     # code 63 lies 1.15 ps from the peak, code 65 0.45 ps: the worse side is 65
     expected = 0.2 - 20e-3 * math.log(0.45)
     assert result["t_one_step_ns"] == pytest.approx(expected, abs=2e-3)
-    assert result["strobe_window_ns"] == pytest.approx(13.78 - 11.4 - d_of(127) * 1e9, abs=2e-3)
-    assert result["precharge_lead_ns"] == pytest.approx(11.4 + d_of(0) * 1e9 - 11.1, abs=2e-3)
+    assert result["strobe_window_ns"] == pytest.approx(8.78 - 6.4 - d_of(127) * 1e9, abs=2e-3)
+    assert result["precharge_lead_ns"] == pytest.approx(6.4 + d_of(0) * 1e9 - 6.1, abs=2e-3)
 
 
 @pytest.mark.parametrize("late_code", [0, 127])
 def test_worst_strobe_code_in_either_place(tmp_path, late_code):
     make_folder(tmp_path, strobe_shift={late_code: 0.3e-9})
     result, _ = resolution_post.figures(tmp_path)
-    assert result["strobe_lead_ns"] == pytest.approx(13.9 - 13.78 - 0.3, abs=3e-3)
+    assert result["strobe_lead_ns"] == pytest.approx(8.9 - 8.78 - 0.3, abs=3e-3)
 
 
 def test_missing_run_fails(tmp_path):

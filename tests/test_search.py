@@ -17,26 +17,44 @@ VDD = 1.2
 PERIOD = 5e-9
 
 
-def synthetic_loop(path, code, done_cycle, cycles, missed=(), wrong=()):
+def synthetic_loop(path, code, done_cycle, cycles, missed=(), wrong=(), zeros=(), late=None,
+                   slave=None):
     """Clock edges at 1 ns + k x 5 ns. The latch resolves to 1 in every cycle
-    but those in missed, which stay balanced; in wrong the bit is captured 0."""
+    but those in zeros, which resolve to 0, and those in missed, which stay
+    balanced; in wrong the bit is captured 0. The winning sense output falls
+    2.85 ns after the edge, or at the time that late gives for the cycle, and
+    the slave follows 0.1 ns later, or after the delay that slave gives."""
+    late = late or {}
+    slave = slave or {}
     time = np.arange(0, 1e-9 + cycles * PERIOD, 5e-12)
-    phase = (time - 1e-9) % PERIOD
     cycle = np.floor((time - 1e-9) / PERIOD).astype(int)
+    phase = time - 1e-9 - cycle * PERIOD
     clk = np.where((time >= 1e-9) & (phase < PERIOD / 2), VDD, 0.0)
     inputs = np.where((time >= 1e-9) & (phase > 0.4e-9) & (phase < 2.9e-9), VDD, 0.0)
     strobe = np.where((time >= 1e-9) & (phase > 0.1e-9) & (phase < 2.78e-9), 0.0, VDD)
     resolved = (phase > 0.6e-9) & (phase < 2.9e-9) & ~np.isin(cycle, list(missed))
-    q = np.where(resolved, 0.0, VDD)
-    qb = np.full_like(time, VDD)
-    previous = np.where(phase > 2.95e-9, cycle, cycle - 1)
-    bit = np.where(np.isin(previous, list(missed)), VDD / 2,
-                   np.where(np.isin(previous, list(wrong)), 0.0, VDD))
+    q = np.where(resolved & ~np.isin(cycle, list(zeros)), 0.0, VDD)
+    qb = np.where(resolved & np.isin(cycle, list(zeros)), 0.0, VDD)
+
+    written = np.array([late.get(number, 2.85e-9) for number in cycle])
+    written_before = np.array([late.get(number - 1, 2.85e-9) for number in cycle])
+    delay = np.array([slave.get(number, 0.1e-9) for number in cycle])
+    previous = np.where(phase > written + delay, cycle, cycle - 1)
+    low = np.isin(previous, list(wrong) + list(zeros))
+    bit = np.where(np.isin(previous, list(missed)), VDD / 2, np.where(low, 0.0, VDD))
+    bitb = np.where(np.isin(previous, list(missed)), VDD / 2, VDD - bit)
+    held = (phase <= 0.1e-9) & (written_before < PERIOD)
+    winner = np.where(phase > written, cycle, np.where(held, cycle - 1, -99))
+    decided_low = np.isin(winner, list(wrong) + list(zeros))
+    set_n = np.where((winner >= 0) & ~decided_low, 0.0, VDD)
+    rst_n = np.where((winner >= 0) & decided_low, 0.0, VDD)
+
     done = np.where(cycle >= done_cycle, VDD, 0.0) * (phase > 0.1e-9) + \
         np.where(cycle > done_cycle, VDD, 0.0) * (phase <= 0.1e-9)
     codes = [np.full_like(time, VDD * ((code >> k) & 1)) for k in range(7)]
-    columns = [time, inputs, inputs, q, qb, strobe, bit, clk, done] + codes
-    names = ["time"] + search.CORE_NODES + ["v(done)"] + [f"v(lcode{k})" for k in range(7)]
+    columns = [time, inputs, inputs, q, qb, strobe, bit, clk, bitb, set_n, rst_n, done] + codes
+    names = (["time"] + search.CORE_NODES + search.SLAVE_NODES + ["v(done)"]
+             + [f"v(lcode{k})" for k in range(7)])
     with open(path, "w") as handle:
         handle.write(" ".join(names) + "\n")
         for row in zip(*columns):
@@ -51,12 +69,57 @@ def short_search(monkeypatch):
 
 
 def test_clean_stream(tmp_path, short_search):
-    stop = synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9)
+    stop = synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9, zeros=(1,))
     result = search.loop_figures(tmp_path / "loop.txt", VDD, stop)
     assert result["code"] == 37
     assert result["faults"] == 0
     assert result["good"] == 4
     assert result["bits"] == [1, 1, 1, 1]
+    assert result["bit_setup"] == pytest.approx(2.95e-9, abs=10e-12)
+
+
+def test_stream_of_both_values(tmp_path, short_search):
+    stop = synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9, zeros=(5, 7))
+    result = search.loop_figures(tmp_path / "loop.txt", VDD, stop)
+    assert result["faults"] == 0
+    assert result["bits"] == [1, 0, 1, 0]
+    assert result["bit_setup"] == pytest.approx(2.95e-9, abs=10e-12)
+
+
+@pytest.mark.parametrize("late", [{4: 3.2e-9, 6: 3.5e-9}, {4: 3.5e-9, 6: 3.2e-9}])
+def test_bit_setup_is_the_worst_cycle(tmp_path, short_search, late):
+    stop = synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9, zeros=(1,), late=late)
+    result = search.loop_figures(tmp_path / "loop.txt", VDD, stop)
+    assert result["bit_setup"] == pytest.approx(3.6e-9, abs=10e-12)
+
+
+def test_slave_delay_of_a_search_cycle_is_added(tmp_path, short_search):
+    stop = synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9, zeros=(2,),
+                          slave={2: 0.3e-9})
+    result = search.loop_figures(tmp_path / "loop.txt", VDD, stop)
+    assert result["bits"] == [1, 1, 1, 1]
+    assert result["bit_setup"] == pytest.approx(3.15e-9, abs=10e-12)
+
+
+def test_late_flip_in_the_stream(tmp_path, short_search):
+    stop = synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9, zeros=(6,),
+                          slave={6: 0.4e-9})
+    result = search.loop_figures(tmp_path / "loop.txt", VDD, stop)
+    assert result["bits"] == [1, 1, 0, 1]
+    assert result["bit_setup"] == pytest.approx(3.25e-9, abs=10e-12)
+
+
+def test_no_change_of_the_bit_fails(tmp_path, short_search):
+    stop = synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9)
+    result = search.loop_figures(tmp_path / "loop.txt", VDD, stop)
+    assert result["bit_setup"] == math.inf
+
+
+def test_slave_not_written_before_the_edge(tmp_path, short_search):
+    stop = synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9, zeros=(1,),
+                          late={5: 5.2e-9})
+    result = search.loop_figures(tmp_path / "loop.txt", VDD, stop)
+    assert result["bit_setup"] == math.inf
 
 
 @pytest.mark.parametrize("missed,wrong", [((5,), ()), ((), (6,)), ((4, 6), ())])

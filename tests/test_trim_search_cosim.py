@@ -14,14 +14,15 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "tests" / "cases" / "trim_search_cosim.sp"
 WRAPPER = ROOT / "benches" / "lib" / "trim_search_cosim.spice"
-VVP = ROOT / "build" / "rtl" / "trim_search.vvp"
+RTL = ROOT / "rtl" / "trim_search.sv"
 
 PERIOD = 5e-9
 RELEASE = 15e-9
 SEARCH_CYCLES = 126
+STARTUP = 6
 FIGURES = (
-    "supply", "high_level", "async_code", "reset_code", "step_one_code",
-    "t_done", "final_code", "done_final",
+    "supply", "high_level", "async_code", "reset_code", "wait_code", "wait_done",
+    "step_one_code", "t_done", "final_code", "done_final", "undefined_ns",
 )
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)")
 FAILURES = re.compile(
@@ -52,6 +53,7 @@ def write_deck(folder, target, vdd, vvp_path):
     text = DECK.read_text()
     text = substitute(text, r"^\.param vdd=.*$", f".param vdd={vdd}")
     text = substitute(text, r"^\.param target=.*$", f".param target={target}")
+    text = substitute(text, r"^\.param startup=.*$", f".param startup={STARTUP}")
     text = substitute(text, r"^\.param rtl_vvp=.*$", f'.param rtl_vvp="{vvp_path}"')
     text = substitute(text, r"^\.include .*trim_search_cosim\.spice$", f".include {WRAPPER}")
     deck = folder / "trim_search_cosim.sp"
@@ -82,22 +84,21 @@ def parse_log(text):
 
 @pytest.fixture(scope="module")
 def vvp_path(tmp_path_factory):
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice not found")
+    """trim_search built with a short start-up wait, at a lowercase path."""
+    for tool in ("ngspice", "iverilog"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} not found")
+    folder = tmp_path_factory.mktemp("vvp")
+    image = folder / "trim_search.vvp"
     build = subprocess.run(
-        ["make", "-f", str(ROOT / "rtl" / "rtl.mk"), "rtl"],
-        cwd=ROOT, capture_output=True, text=True, timeout=60,
+        ["iverilog", "-g2012", "-Wall", f"-Ptrim_search.STARTUP_CYCLES={STARTUP}",
+         "-s", "trim_search", "-o", str(image), str(RTL)],
+        capture_output=True, text=True, timeout=60,
     )
     assert build.returncode == 0, build.stdout + build.stderr
-    assert VVP.is_file()
-    # ngspice 45 lowercases the path, so a path with capitals is reached
-    # through a lowercase link.
-    if str(VVP) != str(VVP).lower():
-        link = tmp_path_factory.mktemp("vvp") / "trim_search.vvp"
-        link.symlink_to(VVP)
-        assert str(link) == str(link).lower(), "no lowercase path for the vvp file"
-        return link
-    return VVP
+    assert image.is_file()
+    assert str(image) == str(image).lower(), "ngspice 45 lowercases the vvp path; use a lowercase TMPDIR"
+    return image
 
 
 def simulate(folder, target, vdd, vvp):
@@ -123,13 +124,16 @@ def test_search_converges(tmp_path, vvp_path, target, vdd):
     assert figures["high_level"] == pytest.approx(vdd, abs=1e-3)
     assert figures["async_code"] == pytest.approx(64, abs=1e-3)
     assert figures["reset_code"] == pytest.approx(64, abs=1e-3)
+    assert figures["wait_code"] == pytest.approx(64, abs=1e-3)
+    assert figures["wait_done"] == pytest.approx(0, abs=1e-3)
     assert figures["step_one_code"] == pytest.approx(32 if target < 64 else 96, abs=1e-3)
     assert figures["final_code"] == pytest.approx(target, abs=1e-3)
     assert figures["done_final"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["undefined_ns"] < 0.5
 
     first_edge = RELEASE + PERIOD / 2
     cycles = (figures["t_done"] - first_edge) / PERIOD + 1
-    assert cycles == pytest.approx(SEARCH_CYCLES, abs=0.1)
+    assert cycles == pytest.approx(STARTUP + SEARCH_CYCLES, abs=0.1)
 
 
 def test_parser_rejects_bad_output():

@@ -15,6 +15,8 @@ CASES = ROOT / "tests" / "cases" / "trim_search_rtl.cases"
 SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "tb" / "trim_search_tb.sv"]
 
 SEARCH_CYCLES = 126
+STARTUP_CYCLES = 4096
+SHORT_STARTUP = 3
 STEP_CYCLES = 18
 SETTLE_CYCLES = 2
 WINDOW = 16
@@ -22,13 +24,16 @@ ABORT_CYCLES = 40
 
 RESULT = re.compile(
     r"^RESULT mode=(?P<mode>\w+) param=(?P<param>\d+) reset_code=(?P<reset_code>-?\d+) "
-    r"reset_held=(?P<reset_held>[01]) done_cycle=(?P<done_cycle>-?\d+) final=(?P<final>-?\d+) "
+    r"reset_held=(?P<reset_held>[01]) wait_held=(?P<wait_held>[01]) "
+    r"done_cycle=(?P<done_cycle>-?\d+) final=(?P<final>-?\d+) "
     r"held=(?P<held>[01]) known=(?P<known>[01]) done_early=(?P<done_early>[01])$"
 )
 ABORT = re.compile(
     r"^ABORT cycles=(\d+) code_before=(-?\d+) code_after=(-?\d+) done_after=(-?\d+)$"
 )
 POWERUP = re.compile(r"^POWERUP code=(\d+) done=(\d+) known=([01])$")
+WAIT = re.compile(r"^WAIT cycles=(\d+)$")
+RESTART = re.compile(r"^RESTART after=(\d+) done_cycle=(-?\d+)$")
 SUMMARY = re.compile(r"^SUMMARY cases=(\d+)$")
 
 
@@ -99,31 +104,34 @@ def read_cases():
 
 def parse_log(text, cases):
     lines = [line.strip() for line in text.splitlines() if line.strip()]
-    powerup = [POWERUP.match(line) for line in lines if line.startswith("POWERUP")]
-    results = [RESULT.match(line) for line in lines if line.startswith("RESULT")]
-    aborts = [ABORT.match(line) for line in lines if line.startswith("ABORT")]
-    summary = [SUMMARY.match(line) for line in lines if line.startswith("SUMMARY")]
     if any(line.startswith("FATAL") for line in lines):
         raise AssertionError("testbench reported FATAL")
-    for group, name in ((powerup, "POWERUP"), (aborts, "ABORT"), (summary, "SUMMARY")):
+    single = {}
+    for name, pattern in (("POWERUP", POWERUP), ("WAIT", WAIT), ("ABORT", ABORT),
+                          ("RESTART", RESTART), ("SUMMARY", SUMMARY)):
+        group = [pattern.match(line) for line in lines if line.startswith(name + " ")]
         if len(group) != 1 or group[0] is None:
             raise AssertionError(f"missing or garbled {name} line")
+        single[name] = group[0]
+    results = [RESULT.match(line) for line in lines if line.startswith("RESULT")]
     if len(results) != len(cases) or any(match is None for match in results):
         raise AssertionError(f"expected {len(cases)} RESULT lines, got {len(results)}")
-    if int(summary[0].group(1)) != len(cases):
+    if int(single["SUMMARY"].group(1)) != len(cases):
         raise AssertionError("case count disagrees with SUMMARY")
-    return powerup[0], results, aborts[0]
+    return single, results
 
 
-@pytest.fixture(scope="module")
-def simulation(tmp_path_factory):
+@pytest.fixture(scope="module", params=[None, SHORT_STARTUP], ids=["default_wait", "short_wait"])
+def simulation(request, tmp_path_factory):
+    """Log of the testbench, and the start-up wait that the build must show."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found")
     work = tmp_path_factory.mktemp("trim_search_rtl")
     image = work / "trim_search_tb.vvp"
+    defines = [] if request.param is None else [f"-DSTARTUP={request.param}"]
     build = subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-s", "trim_search_tb", "-o", str(image)]
+        ["iverilog", "-g2012", "-Wall", *defines, "-s", "trim_search_tb", "-o", str(image)]
         + [str(source) for source in SOURCES],
         capture_output=True, text=True, timeout=60,
     )
@@ -131,11 +139,12 @@ def simulation(tmp_path_factory):
     assert "warning" not in (build.stdout + build.stderr).lower(), build.stderr
     run = subprocess.run(
         ["vvp", "-n", str(image), f"+cases={CASES}"],
-        capture_output=True, text=True, timeout=60, cwd=work,
+        capture_output=True, text=True, timeout=120, cwd=work,
     )
     assert run.returncode == 0, run.stdout + run.stderr
     cases = read_cases()
-    return cases, parse_log(run.stdout, cases)
+    expected_wait = STARTUP_CYCLES if request.param is None else request.param
+    return cases, parse_log(run.stdout, cases), expected_wait
 
 
 # ----------------------------------------------------------------------------
@@ -143,36 +152,44 @@ def simulation(tmp_path_factory):
 # ----------------------------------------------------------------------------
 
 def test_reset_from_power_up(simulation):
-    _, (powerup, _, _) = simulation
+    _, (single, _), _ = simulation
+    powerup = single["POWERUP"]
     assert powerup.group(3) == "1"
     assert int(powerup.group(1)) == 64
     assert int(powerup.group(2)) == 0
 
 
 def test_code_after_reset(simulation):
-    cases, (_, results, _) = simulation
+    cases, (_, results), _ = simulation
     for (mode, param), match in zip(cases, results):
         assert (match["mode"], int(match["param"])) == (mode, param)
         assert int(match["reset_code"]) == 64, f"{mode} {param}"
         assert match["reset_held"] == "1", f"code or done moved in reset, {mode} {param}"
 
 
-def test_done_after_exactly_126_cycles(simulation):
-    cases, (_, results, _) = simulation
+def test_wait_holds_mid_code(simulation):
+    cases, (single, results), wait = simulation
+    assert int(single["WAIT"].group(1)) == wait
     for (mode, param), match in zip(cases, results):
-        assert int(match["done_cycle"]) == SEARCH_CYCLES, f"{mode} {param}"
+        assert match["wait_held"] == "1", f"code or done moved during the wait, {mode} {param}"
+
+
+def test_done_after_the_wait_and_126_cycles(simulation):
+    cases, (_, results), wait = simulation
+    for (mode, param), match in zip(cases, results):
+        assert int(match["done_cycle"]) == wait + SEARCH_CYCLES, f"{mode} {param}"
         assert match["done_early"] == "0", f"done rose early in {mode} {param}"
         assert match["held"] == "1", f"code or done not held in {mode} {param}"
 
 
 def test_no_unknown_outputs(simulation):
-    cases, (_, results, _) = simulation
+    cases, (_, results), _ = simulation
     for (mode, param), match in zip(cases, results):
         assert match["known"] == "1", f"X on outputs in {mode} {param}"
 
 
 def test_final_codes(simulation):
-    cases, (_, results, _) = simulation
+    cases, (_, results), _ = simulation
     for (mode, param), match in zip(cases, results):
         expected, _ = reference_search(mode, param)
         assert int(match["final"]) == expected, f"{mode} {param}"
@@ -180,14 +197,14 @@ def test_final_codes(simulation):
 
 @pytest.mark.parametrize("threshold", [0, 1, 63, 64, 126, 127])
 def test_threshold_lands_on_target(simulation, threshold):
-    cases, (_, results, _) = simulation
+    cases, (_, results), _ = simulation
     found = {(mode, param): match for (mode, param), match in zip(cases, results)}
     assert ("threshold", threshold) in found
     assert int(found[("threshold", threshold)]["final"]) == threshold
 
 
 def test_tie_keeps_the_bit(simulation):
-    cases, (_, results, _) = simulation
+    cases, (_, results), _ = simulation
     found = {(mode, param): int(match["final"]) for (mode, param), match in zip(cases, results)}
     assert found[("head", 8)] == 127
     assert found[("tail", 8)] == 127
@@ -203,7 +220,8 @@ def test_tie_keeps_the_bit(simulation):
 
 
 def test_reset_in_the_middle_of_a_search(simulation):
-    _, (_, _, abort) = simulation
+    _, (single, _), _ = simulation
+    abort = single["ABORT"]
     expected, _ = reference_search("head", WINDOW, edges=ABORT_CYCLES)
     assert int(abort.group(1)) == ABORT_CYCLES
     assert int(abort.group(2)) == expected
@@ -211,19 +229,31 @@ def test_reset_in_the_middle_of_a_search(simulation):
     assert int(abort.group(4)) == 0
 
 
+def test_reset_during_the_wait_restarts_it(simulation):
+    _, (single, _), wait = simulation
+    restart = single["RESTART"]
+    assert int(restart.group(1)) == (wait + 1) // 2
+    assert int(restart.group(2)) == wait + SEARCH_CYCLES
+
+
 def test_parser_rejects_truncated_output():
     cases = read_cases()
-    good = ["POWERUP code=64 done=0 known=1"]
+    good = ["POWERUP code=64 done=0 known=1", "WAIT cycles=3"]
     good += [
-        f"RESULT mode={mode} param={param} reset_code=64 reset_held=1 done_cycle=126 "
+        f"RESULT mode={mode} param={param} reset_code=64 reset_held=1 wait_held=1 done_cycle=129 "
         f"final=0 held=1 known=1 done_early=0"
         for mode, param in cases
     ]
-    good += ["ABORT cycles=40 code_before=16 code_after=64 done_after=0", f"SUMMARY cases={len(cases)}"]
+    good += ["ABORT cycles=40 code_before=16 code_after=64 done_after=0",
+             "RESTART after=2 done_cycle=129", f"SUMMARY cases={len(cases)}"]
     parse_log("\n".join(good), cases)
     with pytest.raises(AssertionError):
-        parse_log("\n".join(good[:-3]), cases)
+        parse_log("\n".join(good[:-4]), cases)
     with pytest.raises(AssertionError):
         parse_log("\n".join(good).replace("final=0", "final=x", 1), cases)
+    with pytest.raises(AssertionError):
+        parse_log("\n".join(line for line in good if not line.startswith("WAIT")), cases)
+    with pytest.raises(AssertionError):
+        parse_log("\n".join(good).replace("RESTART after=2", "RESTART after=", 1), cases)
     with pytest.raises(AssertionError):
         parse_log("", cases)

@@ -7,7 +7,9 @@ trim_search_cosim test with a noiseless stand-in latch
 .param vdd=1.2
 .param target=37
 .param rtl_vvp="build/rtl/trim_search.vvp"
+.param startup=6
 .param period=5n
+.csparam startup_cs={startup}
 
 .include ../../benches/lib/trim_search_cosim.spice
 
@@ -61,16 +63,31 @@ set num_threads=1
 save vdd clk rst_n bit done code0 code1 code2 code3 code4 code5 code6
 tran 50p 750n
 
+* instants after the release at 15 ns: last edge of the wait, end of step one
+let t_wait = 17.5n + (startup_cs - 1) * 5n + 2.5n
+let t_step = 17.5n + (startup_cs + 18) * 5n
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6)) / v(vdd)
 let done_ratio = v(done) / v(vdd)
+
+* time with any output near half the supply, where an unknown bit sits
+let mid = (abs(v(code0)/v(vdd) - 0.5) lt 0.1) + (abs(v(code1)/v(vdd) - 0.5) lt 0.1)
++ + (abs(v(code2)/v(vdd) - 0.5) lt 0.1) + (abs(v(code3)/v(vdd) - 0.5) lt 0.1)
++ + (abs(v(code4)/v(vdd) - 0.5) lt 0.1) + (abs(v(code5)/v(vdd) - 0.5) lt 0.1)
++ + (abs(v(code6)/v(vdd) - 0.5) lt 0.1) + (abs(done_ratio - 0.5) lt 0.1)
+
 meas tran supply find v(vdd) at=745n
 meas tran high_level max v(code6)
 meas tran async_code find code at=2n
 meas tran reset_code find code at=14n
-meas tran step_one_code find code at=110n
+meas tran wait_code find code at=$&t_wait
+meas tran wait_done max done_ratio from=15n to=$&t_wait
+meas tran step_one_code find code at=$&t_step
 meas tran t_done when done_ratio=0.5 rise=1
 meas tran final_code find code at=745n
 meas tran done_final find done_ratio at=745n
+meas tran undefined integ mid from=2n to=745n
+let undefined_ns = undefined * 1e9
+echo "undefined_ns = $&undefined_ns"
 echo "cosim_end"
 .endc
 

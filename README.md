@@ -7,8 +7,9 @@ symmetric AA wiring. A 7-bit differential current DAC trims the delay
 difference D between the two paths in steps below 1.0 ps until the latch sits
 at its metastability peak, where noise decides the bit. A StrongARM
 flip-flop captures one raw bit per cycle (200 Mb/s), and a synthesisable
-binary search (`trim_search`) finds the trim code from reset in 126 cycles.
-The design works from 1.08 to 1.32 V and from -40 to 105 C.
+binary search (`trim_search`) finds the trim code in 126 cycles once the bias
+has settled after reset. The design works from 1.08 to 1.32 V and from -40 to
+105 C.
 
 ## 1 Block diagram
 
@@ -31,53 +32,69 @@ The design works from 1.08 to 1.32 V and from -40 to 105 C.
 | entropy_core | `ip/entropy_core.spice` | top level with estimated wire loads |
 | trim_search | `rtl/trim_search.sv` | seven-step binary search of the trim code |
 
+The pins below set the start-up. bias_dac is fed by a single 1 uA branch and
+settles within 1% 8.95 us after iref at ff_hot, the slowest corner (schematic
+at commit ca23757, `signoff sim` of the `startup` bench), so trim_search waits
+before its first step.
+
+| Pin | Requirement |
+|---|---|
+| iref | 8 uA, applied no later than the release of rst_n. |
+| rst_n | Asynchronous and active low. After its release trim_search holds code 64 with done low for 4096 clock cycles (20.48 us) and then searches, so done rises 4222 cycles after the release. |
+| clk | 200 MHz, running from the release of rst_n. |
+
 ## 2 Results
 
-The table below gives the figures of the CI run of `signoff run
-signoff/entropy.toml` on the schematic, with estimated wire loads, at tt
-(1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). No
-layout is drawn yet and no figure comes from an extracted layout or from the
-model, which is not built. The worst corner is given where a row holds at
-every corner.
+The table below gives the figures of the benches of this version, from
+`signoff sim` runs of each bench on the schematic of the first cut (commit
+ee4e422), with estimated wire loads, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
+-40 C) and ff_hot (ff, 1.32 V, 105 C). No figure comes from an extracted
+layout or from the model, which is not built. The worst corner is given where
+a row holds at every corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| trim_reach_low | at least 40 ps | 49.57 ps | tt | met |
-| trim_reach_high | at least 40 ps | 48.87 ps | tt | met |
+| trim_reach_low | at least 40 ps | 49.79 ps | tt | met |
+| trim_reach_high | at least 40 ps | 49.08 ps | tt | met |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.91 ps | ff_hot | met |
-| peak_offset | sigma at most 10 ps | 12.08 ps | tt, 30 seeds | unmet, pending |
-| peak_near_zero | at most 1.0 ps | 0.0011 ps | ff_hot | met |
-| resolution_one_step | at most 2.0 ns | 0.665 ns | ss_cold | met |
+| trim_step | at most 1.0 ps | 0.90 ps | ff_hot | met |
+| peak_offset | sigma at most 10 ps | 12.12 ps | tt, 30 seeds | unmet, pending |
+| peak_near_zero | at most 1.0 ps | 0.0003 ps | ff_hot | met |
+| resolution_one_step | at most 2.0 ns | 0.666 ns | ss_cold | met |
 | search_residual | at most 2 codes | 0 | all corners | met |
 | function_typical | at least 200 Mb/s | 200 Mb/s | tt | met |
 | function_corners | 0 missed bits | 0 | all corners | met |
-| power | at most 250 uW | 158.7 uW | tt | met |
+| power | at most 250 uW | 158.6 uW | tt | met |
 | noise_sigma (stretch) | at least 0.5 ps | 2.39 ps, an estimate from .noise | ff_hot | met |
 | model_code, model_peak, model_convergence, min_entropy | | not measured | | model not built, pending |
 | logic_bench, logic_reset, flow rows | | not measured | | not built, pending |
 
-The project's own rows, from the same run, hold the design review's cases.
+The project's own rows, from the same runs, hold the design review's cases.
+The rows named with mismatch run the 30 fixed seeds of the sampled rows.
 
 | Row | Limit | Figure | Where |
 |---|---|---|---|
-| tail_swing | at most 50 mV | 16.4 mV | ss_cold |
+| tail_swing | at most 50 mV | 16.5 mV | ss_cold |
 | strobe_window | at least 2.1 ns | 2.357 ns | ss_cold |
 | strobe_lead | at least 0.1 ns | 0.174 ns | ss_cold |
-| precharge_lead | at least 0.15 ns | 0.384 ns | ff_hot |
-| code_settling | at most 0.1 ps | 0.06 ps | ff_hot |
-| history | at most 0.05 ps | 0.005 ps | ss_cold |
-| bit_setup | at most 4.0 ns | 3.11 ns | ss_cold |
+| precharge_lead | at least 0.15 ns | 0.383 ns | ff_hot |
+| strobe_window_mismatch | at least 2.1 ns | 2.364 ns | tt, 30 seeds |
+| strobe_lead_mismatch | at least 0.1 ns | 0.167 ns | tt, 30 seeds |
+| precharge_lead_mismatch | at least 0.15 ns | 0.405 ns | tt, 30 seeds |
+| code_settling | at most 0.1 ps | 0.091 ps | ff_hot |
+| history | at most 0.05 ps | 0.005 ps | ss_cold, without mismatch |
+| bit_setup | at most 4.0 ns | 3.54 ns | ss_cold |
+| bias_startup | at most 10.24 us | 8.95 us, schematic at commit ca23757 | ff_hot |
 | sampler_bits | 0 wrong | 0 | all corners |
 | unit_ratio | at most 5% | 4.33% | ff_hot |
 | carry_monotonic_nominal | 0 reversals | 0 | all corners |
-| carry_step | at most 1.0 ps | 0.91 ps | tt, 30 seeds |
-| carry_monotonic | 0 reversals | 0 | tt, 30 seeds |
+| carry_step | at most 1.0 ps | 0.907 ps | tt, 30 seeds |
+| carry_monotonic | 0 reversals | 0 | tt and ff_hot, 30 seeds |
 
-In the main run at tt the search converges to code 63, the swept peak, and
-every one of the 32 following bits is captured. The plots below come from the
-`signoff sim` runs of the `search` bench at the three corners (schematic) and are written by
-`doc/plots.py`.
+In the run of the search bench at tt the search converges to code 63, the
+swept peak, and every one of the 32 following bits is captured. The plots below come from the
+`signoff sim` runs of the `search` bench at the three corners (schematic of
+the first cut) and are written by `doc/plots.py`.
 
 ![Resolution time against D](doc/resolution_curve.png)
 
@@ -88,10 +105,13 @@ every one of the 32 following bits is captured. The plots below come from the
 Two commands do all the set-up and work on a fresh machine of this project's
 kind:
 
-    make          # builds the RTL and runs the whole circuit at tt: converged code and raw bits
+    make          # runs the whole circuit at tt, prints the converged code and raw bits, fails if it does not converge and stream
     make test     # builds from source, runs pytest and `signoff run` on each configuration in signoff/
 
-`.ci/run` installs the packages it uses and calls `make test`.
+`.ci/run` installs the packages it uses and calls `make test`. `make` judges
+the run by the search bench's own figures (converged_code, residual_codes,
+stream_faults, raw_rate_mbps) against the limits of its rows, since `signoff
+sim` exits 1 while the model rows have no figure.
 
 The project needs these tools, installed on its machines: `signoff` (the
 project's sign-off command), ngspice 45 with XSPICE and its Icarus
