@@ -194,6 +194,137 @@ code at 64 and done low. The default of 4096 cycles is 20.48 us at 5 ns,
 2.3 times the slowest figure of the redesign, and the row bias_startup holds
 the start-up within half the wait. The first cut would miss that row.
 
+2.13 Race path redesign
+-----------------------
+The second attempt at peak_offset rebuilt the racing stages from the causes
+that scratch runs of D at mid-code showed (schematic, tt, 30 fixed seeds of
+the kit's mismatch, on scratch copies of the netlists). Four faults of the
+first cut were found and mended.
+
+1. The common node rested at VDD less the dump switch's Vgs and raced at the
+   steering switch's level, so each switch's threshold moved the charge that
+   the common node gave up between rest and trip. The dumps now return the
+   tail current to one rest rail shared by the three stages, a follower from
+   a two-diode stack decoupled by 50 um2 of PMOS gate.
+2. The steering gate rose through an arming NAND and an inverter of minimum
+   devices, and the switch turned on near the top of that slow edge. The race
+   switch now takes the splitter's edge directly, from a second splitter
+   stage of 3 um by 6 um. An arm switch in series below it, driven by the mid
+   inverter, opens after the trip, and a second small dump driven by the
+   restoring output takes the tail back to the rest rail.
+3. A first version put the arm above the race switch, where the node between
+   them floated at rest to a level set by the arm's threshold (2.9 ps on its
+   own). With the arm below, that node sits at the common node at rest.
+4. The slope at the trip was about 1.2 mV/ps. Doubling the tail to 72 units
+   (28.8 uA) alone cut the sigma from 12.1 to 8.5 ps.
+
+Several changes were tried and dropped: larger restoring inverters (4 to
+6 um PMOS) raised the trip but their Miller load raised the sigma to 6.5 to
+7.2 ps against 5.4 ps, longer restoring devices lowered the trip, and a
+restore-gated precharge boost coupled the restoring output into the node
+(7.8 ps). With the first version the step came out 1.9 ps at ss_cold against
+1.1 ps at ff_hot, a ratio of 1.7, because the tail cascode went into triode
+near the trip at ss_cold. A lower cascode gate (0.5 um by 8 um diode), a
+cascode of 8 um by 1 um and race and arm switches of 4 um brought the ratio to
+1.27, and the step was then set by the DAC unit (design note 2.15). Stage S
+and the cascode and rest-rail feeds were cut to save power (design
+note 2.17).
+
+The scratch run of D at mid-code gave 6.52 ps over seeds 1 to 30 and 7.53 ps
+over seeds 31 to 60 at commit ca23757, and 6.77 ps over seeds 1 to 30 on
+the final netlists, against 12.1 ps for the first cut in the same deck. This
+is the second recorded attempt at the row.
+
+2.14 Mismatch by device group
+-----------------------------
+``make mismatch-groups`` runs the deck of note 2.13 at tt over seeds 1 to 30
+with mismatch on one device group at a time, by setting ``mm_ok=0`` on every
+other sg13_lv instance in a scratch copy of the netlists, and then on every
+device. The deck measures D at code 64 at the latch inputs, so the latch's
+own peak shift is not in it. The table below is from the run at commit
+9d49e65 on the schematic, before the rest diodes were narrowed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Sigma of D
+   * - restoring inverters
+     - 7.36 ps
+   * - dumps and dump drivers
+     - 3.63 ps
+   * - mid inverters, drivers and dummy NOR inputs
+     - 2.92 ps
+   * - splitter chains
+     - 2.23 ps
+   * - arm switches
+     - 1.54 ps
+   * - pull-ups and hold devices
+     - 0.99 ps
+   * - race switches
+     - 0.81 ps
+   * - tails and cascodes
+     - 0.78 ps
+   * - latch and StrongARM (load only)
+     - 0.06 ps
+   * - DAC and bias mirror
+     - 0.05 ps
+   * - stage S, strobe and shared bias
+     - 0.01 ps
+   * - root-sum-square of the groups
+     - 9.25 ps
+   * - every device at once
+     - 6.33 ps
+
+The groups do not add in quadrature: the restoring inverters alone exceed
+the run with every device. The same seeds give the same draws in both runs,
+so the terms interact. The restoring inverter trips after the starved node
+has merged with the common node (review finding R23), and its sensitivity
+then depends on the charge that the other groups move. The cause is read
+from this table and the reviewer's waveforms, not proven.
+
+2.15 Trim gain over corners
+---------------------------
+The trim gain (D per code) follows the charge that the tail removes before the
+trip, and part of it is the common node's charge between its rest level and
+its level at the trip. The gain therefore depends on how far the trip lies
+below the rest rail, which differs between corners. Wide rest diodes
+(1.5 um) that lowered the rail cut the reach at ff_hot from 47.8 to 12.5 ps
+on the schematic. Narrow rest diodes (0.3 um by 8 um) raise the rail at tt
+and ff_hot, while at ss_cold the rail is held near VDD by its feed (review
+finding R25), and the ratio of the reach at ss_cold to that at ff_hot fell
+from 1.27 to 1.12 on the schematic. The extracted blocks widened the ratio
+again: with 33 DAC units in the diode the trim bench gave a reach of 55.8 ps
+at ss_cold, 46.1 ps at tt and 38.1 ps at ff_hot, a ratio of 1.46, before the
+narrow rest diodes (commit e2e7be1). With them it gave 57.1 ps at ss_cold,
+49.6 ps at tt and 44.8 ps at ff_hot, and a largest step of 0.930, 0.793 and
+0.711 ps (``signoff sim`` of the ``trim`` bench with both blocks extracted, on
+a scratch copy of the final netlists). A 30-unit diode raised the ff_hot reach
+to 48.5 ps but gave a 1.013 ps step at ss_cold, so the diode keeps 33 units.
+
+2.16 Tail units at the edge of saturation
+-----------------------------------------
+The lowered cascode gate puts tail_a at 0.21 V at tt and 0.16 V at ss_cold.
+The 0.5 um by 15 um tail units at 400 nA then carry about 4.5% less than
+their share of the reference, and the ``bias`` bench gives a unit ratio 6.8%
+above its whole-number value at tt, against 5% for the row unit_ratio. Tail
+units of 0.5 um by 7.5 um and of 1 um by 15 um restored saturation but raised
+the gain ratio between ss_cold and ff_hot to 1.67 and 1.70, which leaves no
+DAC setting that meets both the step and the reach rows. The row stays unmet
+and is listed in ``signoff/pending``. The ratio moves by under 2% over the
+corners, which is what the row guards for the trim step.
+
+2.17 Power after the redesign
+-----------------------------
+With every tail at 28.8 uA, stage S at 14.4 uA and the cascode and rest-rail
+feeds at about 7 uA each, the ``power`` bench gave 267 uW at tt against
+250 uW (schematic). The feeds now run at about 1 uA from 1 um by 2 um PMOS
+into diodes of a proportionally lower ratio, and stage S has 18 tail units,
+which still discharge its node well before the clock falls. A tail of 9 units
+left the S node partly charged at the falling edge and cut the strobe window
+to 1.99 ns at ss_cold. The bench then gave 213.6 uW on the schematic and
+243.3 uW with both drawn blocks extracted.
+
 3 Logic and co-simulation
 =========================
 
@@ -300,7 +431,8 @@ steps lay between 0.61 and 0.87 ps with no reversal. A DAC unit is a stack of
 four 0.5 um by 15 um devices (30 um2 of gate), which gives about 0.96% current
 sigma per unit and 0.11 LSB (0.085 ps) of sigma on the 63 to 64 carry by hand.
 The DAC sinks hold 3810 um2 of gate. The rows carry_step and carry_monotonic
-run 30 fixed seeds at tt and at ff_hot, where the nominal step is largest.
+run 30 fixed seeds at tt and, since the redesign, at ss_cold, where the
+nominal step is now largest.
 Over the 30 seeds the largest step was 0.907 ps at tt and 0.871 ps at
 ff_hot, with no reversal (schematic of the first cut at commit ee4e422,
 ``signoff sim`` of the ``carry`` bench).

@@ -5,7 +5,10 @@ Paired-Edge Entropy Source, Design Review
 The plan was reviewed before design by reviewers who had only the
 requirements and the plan, and a second reading of the plan added R9 and R10.
 Each finding is a failing case worked through by hand. The first cut was
-reviewed again once it ran, which added R12 to R20. The table below gives the
+reviewed again once it ran, which added R11 to R20, and the redesigned race
+path was reviewed by hand and with the reviewer's own decks against the
+requirements and the changed plan alone, which added R21 to R28. The table
+below gives the
 case, its severity, the fix taken and the test or run that covers it. A row
 of the project's own configuration is named as ``BENCH.FIGURE``.
 
@@ -104,6 +107,19 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - DAC units sized for a carry step sigma near 0.1 LSB.
      - Rows carry_step and carry_monotonic on the ``carry`` bench, 30 fixed
        seeds at tt and at ff_hot.
+   * - R11
+     - peak_offset sigma 12.08 ps over 30 seeds at tt on the first cut. The
+       steering switches (8.16 ps) and the restoring inverters (7.72 ps) led.
+       The common node rested at a level set by the dump threshold and
+       raced at one set by the steering switch, the steering edge came
+       through two minimum gates, and the ramp slowed to about 1 mV/ps at
+       the trip.
+     - blocks peak_offset
+     - Race switch on the splitter edge, arm switch below it, dumps to a
+       shared rest rail, tails at 28.8 uA, restoring inverter of 0.42 um2
+       (design notes 2.13 to 2.15).
+     - ``make mismatch-groups`` (design notes 2.14) and peak_offset, 30
+       seeds at tt on the extracted layout.
    * - R12
      - ``make`` on a fresh clone ended in a make error although the search
        converged and streamed, because ``signoff sim`` exits 1 while the
@@ -131,11 +147,13 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - Row bias_startup on the ``startup`` bench at the three corners, and
        the wait in the RTL and co-simulation tests.
    * - R15
-     - The carry rows ran under mismatch at tt only, while the nominal step
-       is largest at ff_hot.
+     - The carry rows ran under mismatch at tt only, while the first cut's
+       nominal step was largest at ff_hot (0.91 ps).
      - weakens trim_step and trim_monotonic on real parts
-     - Carry rows under mismatch at ff_hot as well.
-     - carry_step and carry_monotonic, 30 seeds at tt and ff_hot.
+     - Carry rows under mismatch at a second corner. The redesign moved the
+       largest step to ss_cold and made ff_hot the smallest, so the second
+       corner is ss_cold.
+     - carry_step and carry_monotonic, 30 seeds at tt and ss_cold.
    * - R16
      - strobe_lead, precharge_lead and history were said to hold under
        mismatch, but their rows judged one nominal run.
@@ -156,6 +174,13 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - minor
      - The trim bench loads q and qb with strongarm_ff.
      - Trim rows at the three corners.
+   * - R19
+     - The noise estimate integrates from 1 MHz, so it holds flicker noise
+       that no search follows, and it leaves out the latch's own noise.
+     - weakens noise_sigma and min_entropy
+     - Not fixed yet. The model's sigma is to be the part fresh each bit,
+       with the slow part reported as drift of the peak.
+     - Waits for the model, listed in ``signoff/pending``.
    * - R20
      - The kit draws its absolute width spread once per instance, so a
        multi-finger DAC bit or tail gets 1/sqrt(ng) of its width spread.
@@ -163,3 +188,67 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - Stated in the design notes beside the carry budget. The extracted
        layout draws each finger.
      - Carry rows, and peak_offset on the extracted layout.
+   * - R21
+     - In the reviewer's reconstruction of the redesign (ideal bias
+       sources, no sense amplifier) the step at ss_cold was 1.06 ps, because
+       the planned 0.97 ps had been scaled from an older run on paper.
+     - blocks trim_step
+     - Every DAC setting is now taken from the ``trim`` bench on the
+       netlists with the StrongARM load and the extracted blocks.
+     - Rows trim_step, trim_reach_low and trim_reach_high at the three
+       corners.
+   * - R22
+     - The gain of D against the code varies by 1.63 from ss_cold to the
+       ff 1.32 V -40 C crossing in the reconstruction, above the 1.59 that
+       a fixed-ratio DAC can span between the step and reach rows.
+     - blocks trim_step or trim_reach at a corner or crossing
+     - The rest rail rises with the trip point at tt and ff_hot (narrow rest
+       diodes), which cut the ratio of the three corners from 1.27 to 1.12
+       on the schematic (design notes 2.15).
+     - Trim rows at the three corners, and ``make crossings`` (design notes
+       7.1).
+   * - R23
+     - The trip occurs after the starved node has merged with the common
+       node, so the gain is set by how far the trip lies below the common
+       node's rest level, and D is sensitive to the restoring PMOS threshold.
+     - degrades peak_offset and the gain spread
+     - Partly addressed by R22. The common node still follows the starved
+       node near the trip, which is why the restoring inverters lead the
+       group table.
+     - ``make mismatch-groups``.
+   * - R24
+     - The tail units are at the edge of saturation at 0.21 V, so the tails
+       carry 27.1 uA rather than 28.8 uA and the DAC-to-tail ratio is 6 to
+       8% above its whole-number value.
+     - degrades unit_ratio
+     - Not fixed. Wider and shorter tail units restored saturation but
+       raised the gain spread to 1.67 to 1.70 (design notes 2.16).
+     - Row unit_ratio, listed unmet in ``signoff/pending``.
+   * - R25
+     - The PMOS feeding the rest-rail diodes has 38 mV across it at ss_cold,
+       so the rail follows VDD there rather than the diode stack.
+     - minor
+     - Kept, because the rail's rise with the trip point at the other
+       corners narrows the gain spread (R22). Its feed is now about 1 uA.
+     - Trim rows at ss_cold.
+   * - R26
+     - The starved node overshoots VDD when the edge rises, to 1.66 V at the
+       ff 1.32 V -40 C crossing, above the kit's 1.6 V gate limit on the
+       restoring NMOS for a few tens of ps.
+     - minor
+     - Not fixed in this version. The kick comes from the race switch and
+       precharge switch overlap.
+     - None yet; the overshoot is recorded in design notes 7.1.
+   * - R27
+     - The D-at-mid-code proxy leaves out the latch's own offset, and a
+       60-seed sigma has a 95% upper bound 1.22 times its value.
+     - minor, a risk for peak_offset
+     - peak_offset is judged on the swept peak of the extracted layout.
+     - peak_offset, 30 seeds at tt on the extracted layout.
+   * - R28
+     - Little power margin: the core without the sampler averaged 228 uW in
+       the reconstruction.
+     - minor, a risk for power
+     - The cascode and rest-rail feeds were cut to about 1 uA and stage S
+       to a quarter of the tail current.
+     - Row power at tt on the extracted layout.

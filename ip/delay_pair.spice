@@ -14,8 +14,8 @@
 XMbp    cascode     bias_p      vdd         vdd sg13_lv_pmos w=1u    l=2u    ng=1   $ about 1 uA into the diode
 XMbn    cascode     cascode     vss         vss sg13_lv_nmos w=0.5u  l=8u    ng=1   $ lowered gate keeps the cascode saturated near the trip at ss_cold
 XMgp    rest_g      bias_p      vdd         vdd sg13_lv_pmos w=1u    l=2u    ng=1   $ about 1 uA into the two-diode stack
-XMg1    rest_g      rest_g      rest_m      vss sg13_lv_nmos w=0.5u  l=8u    ng=1   $ upper diode, long for a low current density
-XMg2    rest_m      rest_m      vss         vss sg13_lv_nmos w=0.5u  l=8u    ng=1   $ lower diode, as the upper
+XMg1    rest_g      rest_g      rest_m      vss sg13_lv_nmos w=0.3u  l=8u    ng=1   $ upper diode, narrow so the rail rises with the trip point at tt and ff_hot
+XMg2    rest_m      rest_m      vss         vss sg13_lv_nmos w=0.3u  l=8u    ng=1   $ lower diode, as the upper
 XMf     vdd         rest_g      rest        vss sg13_lv_nmos w=8u    l=0.5u  ng=1   $ follower, carries the three tails at rest, rail near 0.62 V at tt
 XMcr    vdd         rest        vdd         vdd sg13_lv_pmos w=10u   l=5u    ng=1   $ 50 um2 gate decoupling, holds the rail while the dumps switch
 

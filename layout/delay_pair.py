@@ -100,8 +100,8 @@ RACE_NOR_PMOS = [
 #   device       w      l     ng  gate           strips
 BIAS_NMOS = [
     ("XMf",      8.0,   0.5,  4,  "rest_g",      "rest vdd rest vdd rest"),  # follower, four 2 um fingers
-    ("XMg1",     0.5,   8.0,  1,  "rest_g",      "rest_g rest_m"),           # upper rest diode
-    ("XMg2",     0.5,   8.0,  1,  "rest_m",      "rest_m vss"),              # lower rest diode
+    ("XMg1",     0.3,   8.0,  1,  "rest_g",      "rest_g rest_m"),           # upper rest diode
+    ("XMg2",     0.3,   8.0,  1,  "rest_m",      "rest_m vss"),              # lower rest diode
     ("XMbn",     0.5,   8.0,  1,  "cascode",     "vss cascode"),             # cascode diode
 ]
 STROBE_NMOS = [
