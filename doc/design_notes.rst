@@ -306,13 +306,15 @@ to 48.5 ps but gave a 1.013 ps step at ss_cold, so the diode keeps 33 units.
 -----------------------------------------
 The lowered cascode gate puts tail_a at 0.21 V at tt and 0.16 V at ss_cold.
 The 0.5 um by 15 um tail units at 400 nA then carry about 4.5% less than
-their share of the reference, and the ``bias`` bench gives a unit ratio 6.8%
-above its whole-number value at tt, against 5% for the row unit_ratio. Tail
+their share of the reference, and the ``bias`` bench gives a unit ratio
+7.9% above its whole-number value at tt, 6.1% at ss_cold and 11.5% at
+ff_hot, against 5% for the row unit_ratio (final netlists, ``signoff sim`` of
+the ``bias`` bench). Tail
 units of 0.5 um by 7.5 um and of 1 um by 15 um restored saturation but raised
 the gain ratio between ss_cold and ff_hot to 1.67 and 1.70, which leaves no
 DAC setting that meets both the step and the reach rows. The row stays unmet
-and is listed in ``signoff/pending``. The ratio moves by under 2% over the
-corners, which is what the row guards for the trim step.
+and is listed in ``signoff/pending``. The trim rows, which the ratio serves,
+hold at the three corners with the ratio as it is.
 
 2.17 Power after the redesign
 -----------------------------

@@ -219,7 +219,7 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
    * - R24
      - The tail units are at the edge of saturation at 0.21 V, so the tails
        carry 27.1 uA rather than 28.8 uA and the DAC-to-tail ratio is 6 to
-       8% above its whole-number value.
+       12% above its whole-number value over the corners.
      - degrades unit_ratio
      - Not fixed. Wider and shorter tail units restored saturation but
        raised the gain spread to 1.67 to 1.70 (design notes 2.16).
