@@ -327,6 +327,22 @@ left the S node partly charged at the falling edge and cut the strobe window
 to 1.99 ns at ss_cold. The bench then gave 213.6 uW on the schematic and
 243.3 uW with both drawn blocks extracted.
 
+2.18 Code settling and carry steps after the redesign
+-----------------------------------------------------
+The CI run of ``signoff run`` on the final netlists, with both drawn blocks
+extracted, missed two rows that the first cut met. code_settling gave 0.54
+to 0.80 ps over the three corners, against 0.1 ps, so D two cycles after a
+code change has not reached D of the new code from its own operating point.
+The lowered cascode gate puts the tail nodes at 0.15 to 0.26 V, close to the
+drains' limit for the DAC sinks, and the stack nodes of the sinks charge with
+nA currents. This is the suspected cause, not yet shown by a waveform.
+trim_search waits two cycles after each code change, so its decisions see D
+up to 0.8 ps from its settled value, under one step. carry_step gave 1.18 ps
+over the 30 seeds at ss_cold, against 1.0 ps, because the nominal step there
+is 0.93 ps and the 30 nA DAC units run in weak inversion, which raises their
+current spread for the same gate area. Both rows stand unmet in
+``signoff/pending``.
+
 3 Logic and co-simulation
 =========================
 
@@ -517,3 +533,37 @@ tt and, for the carry rows, at ff_hot, and the baseline and planted run of
 the bit-5 fault), these figures give about 118 CPU-minutes for the
 configuration, of which 16 are the new ff_hot carry seeds. This is an
 estimate from the single runs above, not a timed CI run.
+
+6 Layout
+========
+
+6.1 Interdigitated latch and history
+------------------------------------
+The first drawing of nand_latch interdigitated the two gates as ABAB. It was
+DRC clean and matched LVS, but the stack nodes xa and xb had to cross, which
+put 0.47 fF between them, and history rose to 0.131 ps against 0.05 ps
+(``latch`` bench, tt, extracted). Removing only that capacitor from the
+extracted netlist gave 0.015 ps, and spreading the tracks brought it to
+0.25 fF, still too much. With one device a side no interdigitated placement
+avoids the crossing, so gate B is drawn as the mirror image of gate A, with
+dummies at every row end and in_a and in_b as exact mirrors. History is then
+0.017 ps (``latch`` bench, tt, extracted).
+
+6.2 Wiring on the starved nodes
+-------------------------------
+The first placement of delay_pair put 14 to 20 fF of wiring on the starved
+nodes, and the extracted strobe window at ss_cold fell to 1.40 ns against
+2.1 ns. Each PMOS now stands over its NMOS with the critical tracks nearest
+the rows, and the extracted starved nodes carry 6.96 fF each, equal on A and
+B to within 0.001 fF (``signoff run signoff/delay_pair.toml``).
+
+6.3 Kit rule decks
+------------------
+The kit's KLayout deck does not flag two lines wider than 0.3 um facing each
+other on Metal1 at 0.21 um, while it flags a narrow neighbour at that space,
+and its LU.b check only fails a transistor with no part within 20 um of a
+tie. ``layout/rules.py`` therefore measures both rules itself, with an
+unshielded space check and a distance from every part of each N+ area. A
+1.5 um and a 1.0 um NMOS cannot share diffusion (Gat.d), and a poly pad
+0.155 um from its own gate column breaks Gat.b unless the stub is as wide as
+the pad.

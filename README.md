@@ -24,10 +24,10 @@ has settled after reset. The design works from 1.08 to 1.32 V and from -40 to
 | Block | File | Function |
 |---|---|---|
 | toggle_splitter | `ip/toggle_splitter.spice` | three matched non-inverting chains from the clock |
-| delay_pair | `ip/delay_pair.spice` | current-steered starved stages A, B and the strobe replica S, strobe = NOR(S, edge_s) |
+| delay_pair | `ip/delay_pair.spice` | current-steered starved stages A, B and the strobe replica S, with a shared rest rail; strobe = NOR(S, edge_s); drawn by `layout/delay_pair.py` |
 | trim_dac | `ip/trim_dac.spice` | seven binary NMOS sinks steered into tail_a or tail_b |
 | bias_mirror | `ip/bias_mirror.spice` | bias_n, bias_dac and bias_p from the reference current |
-| nand_latch | `ip/nand_latch.spice` | NAND SR latch, AA wiring |
+| nand_latch | `ip/nand_latch.spice` | NAND SR latch, AA wiring; drawn by `layout/nand_latch.py` |
 | strongarm_ff | `ip/strongarm_ff.spice` | StrongARM sense amplifier with a NAND SR slave |
 | entropy_core | `ip/entropy_core.spice` | top level with estimated wire loads |
 | trim_search | `rtl/trim_search.sv` | seven-step binary search of the trim code |
@@ -116,7 +116,8 @@ sim` exits 1 while the model rows have no figure.
 The project needs these tools, installed on its machines: `signoff` (the
 project's sign-off command), ngspice 45 with XSPICE and its Icarus
 co-simulation (`ivlng`), Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, and Python 3 with numpy and pytest. Only a last line of
+`$PDK_ROOT`, KLayout's Python module `klayout` for the drawing scripts, and
+Python 3 with numpy and pytest. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. Open items stand in
 `signoff/pending`, which CI prints, and the verdict stays `SIGNOFF OPEN` while
 any of them fails.
@@ -128,6 +129,12 @@ any of them fails.
 | `ip/` | one subcircuit a file, and `entropy_core.spice` |
 | `rtl/`, `tb/` | `trim_search.sv`, its Icarus build and testbench |
 | `benches/` | ngspice decks, the search command bench and the measurement code |
-| `signoff/` | configuration, the copied limits file and `pending` |
+| `layout/` | KLayout scripts of the drawn blocks, their own rule measurement and the layout plot |
+| `signoff/` | configurations (`entropy.toml`, `nand_latch.toml`, `delay_pair.toml`), the copied limits file and `pending` |
 | `tests/` | pytest tests with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and plots |
+
+Runs outside CI are make targets: `make mismatch-groups` (D at mid-code by
+device group), `make search-mismatch` (the search under six fixed seeds),
+`make crossings` (the benches at the crossings of the ranges) and `make hold`.
+Their results are in the design notes.
