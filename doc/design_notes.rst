@@ -534,6 +534,22 @@ the bit-5 fault), these figures give about 118 CPU-minutes for the
 configuration, of which 16 are the new ff_hot carry seeds. This is an
 estimate from the single runs above, not a timed CI run.
 
+5.6 CI time
+-----------
+The CI run of ``.ci/run`` on a clean clone at commit 99e34c1 took 1901 s
+(31.7 minutes) of wall time and 233.7 CPU-minutes (232.9 user and 0.8 system),
+as printed by its own closing ``times`` line, on 8 cores. A run of
+``benches/mismatch.py search`` at low priority shared the machine with it.
+Both limits, 30 minutes and 150 CPU-minutes, are missed. With the two drawn
+blocks extracted the whole-circuit benches cost about 1.8 times their
+schematic runs, mostly because every tail finger becomes a device of its own.
+From the time stamps of the run folders of the first CI run at commit
+b43d7fc, which shared the machine with other simulations, the trim bench took
+about 75 minutes over its three corners, the carry bench about 72 minutes for
+its 63 runs, and the resolution bench about 34 minutes for its 33 runs. On a
+2-core machine the run would take about two hours, near CI's 120-minute
+limit.
+
 6 Layout
 ========
 
@@ -567,3 +583,51 @@ unshielded space check and a distance from every part of each N+ area. A
 1.5 um and a 1.0 um NMOS cannot share diffusion (Gat.d), and a poly pad
 0.155 um from its own gate column breaks Gat.b unless the stub is as wide as
 the pad.
+
+7 Crossings and mismatch runs
+=============================
+
+7.1 Crossings
+-------------
+``make crossings`` runs the trim, bias, startup, latch and strongarm benches
+at five crossings of the ranges through ``benches/crossings.toml``, which adds
+those corners to the sign-off configuration. The circuit holds no resistor
+or capacitor of the kit, so no passives crossing applies, and it holds no
+feedback amplifier or self-biased block (the rest rail is a follower from a
+diode stack fed by the bias mirror), so no stability row applies. The table
+gives the figures of the run on the final netlists with both drawn blocks
+extracted. It ran at low priority beside a CI run, and the trim and latch
+benches did not finish within signoff's 30-minute time-out at any crossing,
+so their rows are not measured there and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bias_startup (at most 10.24 us)
+     - sampler_bits (0)
+     - unit_ratio (at most 5%)
+   * - ss, 1.08 V, 105 C
+     - 9.63 us
+     - 0
+     - 6.34%
+   * - ff, 1.08 V, 105 C
+     - 9.04 us
+     - 0
+     - 10.46%
+   * - ff, 1.32 V, -40 C
+     - 6.48 us
+     - 0
+     - 11.13%
+   * - sf, 1.2 V, 27 C
+     - 7.74 us
+     - 0
+     - 8.23%
+   * - fs, 1.2 V, 27 C
+     - 7.81 us
+     - 0
+     - 7.68%
+
+The start-up at ss, 1.08 V and 105 C comes within 6% of half the wait, the
+closest of every corner and crossing run. unit_ratio misses at every
+crossing, as at the sign-off corners (design note 2.16).

@@ -133,11 +133,14 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - A clean-clone CI took 147 CPU-minutes on 8 cores, 14 of them for the
        trim bench at one corner and 7 for the search bench, before layout
        and extracted runs add theirs.
-     - degrades the 30-minute aim
+     - degrades the 30-minute aim, and can stop landing on 2 cores
      - Shorter transients with every check kept: fewer cycles from the
        operating point where the figure allows it, breakpoints only around
        the measured edge, an own-operating-point reference for the hold.
-     - CPU time of each bench at ss_cold in the design notes.
+       Not enough: with both blocks extracted the CI run took 31.7 minutes
+       and 233.7 CPU-minutes, listed in ``signoff/pending``.
+     - CPU time of each bench at ss_cold, and of the whole CI run, in the
+       design notes (5.5 and 5.6).
    * - R14
      - bias_dac of the first cut settles to 1% 20 us to 29 us after iref, while the
        search takes 0.63 us, so a search released at power-up finds no trim.

@@ -45,56 +45,65 @@ before its first step.
 
 ## 2 Results
 
-The table below gives the figures of the benches of this version, from
-`signoff sim` runs of each bench on the schematic of the first cut (commit
-ee4e422), with estimated wire loads, at tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
--40 C) and ff_hot (ff, 1.32 V, 105 C). No figure comes from an extracted
-layout or from the model, which is not built. The worst corner is given where
-a row holds at every corner.
+The table below gives the figures of the CI run of `signoff run
+signoff/entropy.toml` on a clean clone at commit 99e34c1, with nand_latch and
+delay_pair simulated from their extracted layouts and the other blocks from
+their schematics with estimated wire loads, at tt (1.2 V, 27 C), ss_cold (ss,
+1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). No figure comes from the model,
+which is not built. The worst corner is given where a row holds at every
+corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| trim_reach_low | at least 40 ps | 49.79 ps | tt | met |
-| trim_reach_high | at least 40 ps | 49.08 ps | tt | met |
+| trim_reach_low | at least 40 ps | 44.83 ps | ff_hot | met |
+| trim_reach_high | at least 40 ps | 44.12 ps | ff_hot | met |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.90 ps | ff_hot | met |
-| peak_offset | sigma at most 10 ps | 12.12 ps | tt, 30 seeds | unmet, pending |
-| peak_near_zero | at most 1.0 ps | 0.0003 ps | ff_hot | met |
-| resolution_one_step | at most 2.0 ns | 0.666 ns | ss_cold | met |
-| search_residual | at most 2 codes | 0 | all corners | met |
+| trim_step | at most 1.0 ps | 0.930 ps | ss_cold | met |
+| peak_offset | sigma at most 10 ps | 10.06 ps | tt, 30 seeds | unmet, attempt 2 of 3, pending |
+| peak_near_zero | at most 1.0 ps | 0.097 ps | ss_cold | met |
+| resolution_one_step | at most 2.0 ns | 0.827 ns | ss_cold | met |
+| search_residual | at most 2 codes | 1 | all corners | met |
 | function_typical | at least 200 Mb/s | 200 Mb/s | tt | met |
 | function_corners | 0 missed bits | 0 | all corners | met |
-| power | at most 250 uW | 158.6 uW | tt | met |
-| noise_sigma (stretch) | at least 0.5 ps | 2.39 ps, an estimate from .noise | ff_hot | met |
+| power | at most 250 uW | 243.0 uW | tt | met |
+| noise_sigma (stretch) | at least 0.5 ps | 1.75 ps, an estimate from .noise | ff_hot | met |
 | model_code, model_peak, model_convergence, min_entropy | | not measured | | model not built, pending |
 | logic_bench, logic_reset, flow rows | | not measured | | not built, pending |
 
-The project's own rows, from the same runs, hold the design review's cases.
+The project's own rows, from the same run, hold the design review's cases.
 The rows named with mismatch run the 30 fixed seeds of the sampled rows.
 
-| Row | Limit | Figure | Where |
-|---|---|---|---|
-| tail_swing | at most 50 mV | 16.5 mV | ss_cold |
-| strobe_window | at least 2.1 ns | 2.357 ns | ss_cold |
-| strobe_lead | at least 0.1 ns | 0.174 ns | ss_cold |
-| precharge_lead | at least 0.15 ns | 0.383 ns | ff_hot |
-| strobe_window_mismatch | at least 2.1 ns | 2.364 ns | tt, 30 seeds |
-| strobe_lead_mismatch | at least 0.1 ns | 0.167 ns | tt, 30 seeds |
-| precharge_lead_mismatch | at least 0.15 ns | 0.405 ns | tt, 30 seeds |
-| code_settling | at most 0.1 ps | 0.091 ps | ff_hot |
-| history | at most 0.05 ps | 0.005 ps | ss_cold, without mismatch |
-| bit_setup | at most 4.0 ns | 3.54 ns | ss_cold |
-| bias_startup | at most 10.24 us | 8.95 us, schematic at commit ca23757 | ff_hot |
-| sampler_bits | 0 wrong | 0 | all corners |
-| unit_ratio | at most 5% | 4.33% | ff_hot |
-| carry_monotonic_nominal | 0 reversals | 0 | all corners |
-| carry_step | at most 1.0 ps | 0.907 ps | tt, 30 seeds |
-| carry_monotonic | 0 reversals | 0 | tt and ff_hot, 30 seeds |
+| Row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| tail_swing | at most 50 mV | 3.5 mV | ff_hot | met |
+| strobe_window | at least 2.1 ns | 2.588 ns | tt | met |
+| strobe_lead | at least 0.1 ns | 0.291 ns | tt | met |
+| precharge_lead | at least 0.15 ns | 0.438 ns | ff_hot | met |
+| strobe_window_mismatch | at least 2.1 ns | 2.554 ns | tt, 30 seeds | met |
+| strobe_lead_mismatch | at least 0.1 ns | 0.240 ns | tt, 30 seeds | met |
+| precharge_lead_mismatch | at least 0.15 ns | 0.476 ns | tt, 30 seeds | met |
+| code_settling | at most 0.1 ps | 0.805 ps | ss_cold | unmet, pending |
+| history | at most 0.05 ps | 0.022 ps | ss_cold, without mismatch | met |
+| bit_setup | at most 4.0 ns | 3.945 ns | ss_cold | met |
+| bias_startup | at most 10.24 us | 8.92 us | ff_hot | met |
+| sampler_bits | 0 wrong | 0 | all corners | met |
+| unit_ratio | at most 5% | 11.5% | ff_hot | unmet, pending |
+| carry_monotonic_nominal | 0 reversals | 0 | all corners | met |
+| carry_step | at most 1.0 ps | 1.18 ps | ss_cold, 30 seeds | unmet, pending |
+| carry_monotonic | 0 reversals | 0 | tt and ss_cold, 30 seeds | met |
 
-In the run of the search bench at tt the search converges to code 63, the
-swept peak, and every one of the 32 following bits is captured. The plots below come from the
-`signoff sim` runs of the `search` bench at the three corners (schematic of
-the first cut) and are written by `doc/plots.py`.
+The drawn blocks pass their own configurations with DRC clean and LVS
+matched: nand_latch is 37.9 um2 and delay_pair 8491 um2 (`signoff run
+signoff/nand_latch.toml` and `signoff/delay_pair.toml` in the same CI run).
+Their plots are written by `layout/plot.py`.
+
+![NAND latch layout](doc/layout_nand_latch.png)
+
+![Delay pair layout](doc/layout_delay_pair.png)
+
+The plots below come from `signoff sim` runs of the `search` bench at the
+three corners on the schematic of the first cut (commit ee4e422) and are
+written by `doc/plots.py`. They are not yet redrawn for this version.
 
 ![Resolution time against D](doc/resolution_curve.png)
 
