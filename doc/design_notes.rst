@@ -631,3 +631,56 @@ so their rows are not measured there and stand in ``signoff/pending``.
 The start-up at ss, 1.08 V and 105 C comes within 6% of half the wait, the
 closest of every corner and crossing run. unit_ratio misses at every
 crossing, as at the sign-off corners (design note 2.16).
+
+7.2 Search under mismatch
+-------------------------
+``make search-mismatch`` runs the ``search`` bench at tt on the schematic
+under the kit's mismatch with seeds 17, 19, 3, 2, 4 and 24, through
+``benches/mismatch.py search``. The seeds are the three largest offsets of
+each sign in the mismatch-groups run. The whole-circuit deck holds more
+devices and draws them in another order, so its offsets differ from that run,
+but the converged codes still spread from 28 to 89, on both sides of
+mid-code. The table is from the run on the final netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Converged code
+     - Swept peak
+     - Residual
+     - Stream faults
+   * - 17
+     - 61
+     - 61
+     - 0
+     - 0
+   * - 19
+     - 28
+     - 27
+     - 1
+     - 0
+   * - 3
+     - 88
+     - 89
+     - 1
+     - 0
+   * - 2
+     - 81
+     - 82
+     - 1
+     - 0
+   * - 4
+     - 62
+     - 62
+     - 0
+     - 0
+   * - 24
+     - 72
+     - 73
+     - 1
+     - 0
+
+Every seed converges within one code of its swept peak and captures every
+stream bit. An earlier run at low priority beside CI stopped at the search
+bench's one-hour hang limit and was discarded.
