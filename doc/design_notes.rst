@@ -470,7 +470,8 @@ each finger is its own device, draws each finger.
 The ``bias`` bench gives a DAC unit of 21.26 nA and a base current of
 14.21 uA at tt, 20.46 nA and 13.95 uA at ss_cold, and 21.79 nA and 14.44 uA at
 ff_hot. The unit ratio lies 3.4% above the design ratio of 20/384 at tt and
-moves by -1.9% and +0.9% over the corners (schematic).
+moves by -1.9% and +0.9% over the corners (schematic of the first cut).
+After the redesign the unit ratio misses its row (design note 2.16).
 
 5.5 CPU time at ss_cold
 -----------------------
