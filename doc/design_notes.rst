@@ -425,6 +425,20 @@ operating point differs, and its second-edge steps at ff_hot came out up to
 0.05 ps larger than its third-edge steps (0.935 against 0.901 ps for
 step_max, ``signoff sim`` of both versions), so it measures the third edge.
 
+4.6 Strobe timing past the end of the trim transient
+----------------------------------------------------
+After the redesign the latch inputs fall later, and at ss_cold the trim
+bench's measurement of the third falling edge of in_a ran past the end of its
+14.5 ns transient, so every trim row at ss_cold was unmeasured (``signoff
+sim`` of the ``trim`` bench). Codes 0, 64 and 127 now run to 15.5 ns.
+
+4.7 Supply expression in a control block
+----------------------------------------
+The first deck of ``benches/mismatch.py`` measured against ``{vdd/2}`` inside
+its control block, where the parameter is not defined, so every measure
+failed. The check of each run's log caught it, and the deck now writes the
+level as a number.
+
 5 Review runs
 =============
 

@@ -16,7 +16,7 @@ XMbn    cascode     cascode     vss         vss sg13_lv_nmos w=0.5u  l=8u    ng=
 XMgp    rest_g      bias_p      vdd         vdd sg13_lv_pmos w=1u    l=2u    ng=1   $ about 1 uA into the two-diode stack
 XMg1    rest_g      rest_g      rest_m      vss sg13_lv_nmos w=0.3u  l=8u    ng=1   $ upper diode, narrow so the rail rises with the trip point at tt and ff_hot
 XMg2    rest_m      rest_m      vss         vss sg13_lv_nmos w=0.3u  l=8u    ng=1   $ lower diode, as the upper
-XMf     vdd         rest_g      rest        vss sg13_lv_nmos w=8u    l=0.5u  ng=1   $ follower, carries the three tails at rest, rail near 0.62 V at tt
+XMf     vdd         rest_g      rest        vss sg13_lv_nmos w=8u    l=0.5u  ng=1   $ follower, carries the three tails at rest, rail near 0.65 V at tt
 XMcr    vdd         rest        vdd         vdd sg13_lv_pmos w=10u   l=5u    ng=1   $ 50 um2 gate decoupling, holds the rail while the dumps switch
 
 * ------------------------------------------------------------------------------
@@ -37,7 +37,7 @@ XMga1   starved_a   edge_a      pull_a1     vdd sg13_lv_pmos w=0.3u  l=0.13u ng=
 XMua1   pull_a1     bias_p      vdd         vdd sg13_lv_pmos w=2.4u  l=0.5u  ng=1   $ precharges the node to VDD well within the low phase
 XMha1   starved_a   restore_a   hold_a      vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ small, only holds the node after the trip
 XMha2   hold_a      edge_a      vss         vss sg13_lv_nmos w=0.3u  l=0.13u ng=1   $ small, releases the hold with the edge
-XMran   restore_a   starved_a   vss         vss sg13_lv_nmos w=0.4u  l=0.3u  ng=1   $ 0.12 um2, trip near 0.47 V at tt
+XMran   restore_a   starved_a   vss         vss sg13_lv_nmos w=0.4u  l=0.3u  ng=1   $ 0.12 um2, node near 0.49 V when the output crosses at tt
 XMrap   restore_a   starved_a   vdd         vdd sg13_lv_pmos w=2u    l=0.15u ng=1   $ 0.3 um2; a larger inverter raised the trip but its Miller load cost more
 XMman   mid_a       restore_a   vss         vss sg13_lv_nmos w=1u    l=0.13u ng=1   $ fast edge for the arm and the driver
 XMmap   mid_a       restore_a   vdd         vdd sg13_lv_pmos w=2u    l=0.13u ng=1   $ twice the NMOS
