@@ -37,7 +37,7 @@ Xpair  edge edge edge bias_n bias_p tail_a tail_b in_a in_b strobe vdd 0 delay_p
 Xlatch in_a in_b q qb vdd 0 nand_latch
 
 * replica of one tail source, drain held at the tail A level
-XMunit unit_d bias_n 0 0 sg13_lv_nmos w=18u l=15u ng=36
+XMunit unit_d bias_n 0 0 sg13_lv_nmos w=10.8u l=9u ng=9
 Eunit  unit_m 0      tail_a 0 1
 Vunit  unit_m unit_d 0
 
@@ -70,8 +70,8 @@ echo "dac_full_ua = $&dac_full_ua"
 echo "i0_ua = $&i0_ua"
 echo "tail_mv = $&tail_mv"
 echo "unit_ratio = $&unit_ratio"
-* design ratio: tail unit at iref/20, DAC unit at 2 x iref/(16 x 33)
-let unit_ratio_error_pct = abs(unit_ratio / (40 / 528) - 1) * 100
+* design ratio: tail unit at iref/20, DAC unit at 2 x iref/(16 x 46)
+let unit_ratio_error_pct = abs(unit_ratio / (40 / 736) - 1) * 100
 echo "unit_ratio_error_pct = $&unit_ratio_error_pct"
 .endc
 

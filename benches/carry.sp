@@ -24,7 +24,7 @@ Rref   vdd    iref   10meg
 
 * Breakpoints every 7 ps from the second edge to the latest input rise keep
 * the time step under 3 ps there, as in the trim bench.
-Vstep  guard  0      pulse(0 1m 5.6n 7p 7p 7p 28p 34)
+Vstep  guard  0      pulse(0 1m 5.6n 7p 7p 7p 28p 46)
 Rstep  guard  0      1k
 
 * ------------------------------------------------------------------------------
@@ -83,14 +83,14 @@ foreach pair 15 31 63 95
 
   alterparam code = $pair
   reset
-  tran 20p 6.6n
+  tran 20p 6.9n
   meas tran skew trig v(in_a) val=half rise=2 targ v(in_b) val=half rise=2
   let dpair[0] = skew * 1e12
   destroy all
 
   alterparam code = $next
   reset
-  tran 20p 6.6n
+  tran 20p 6.9n
   meas tran skew trig v(in_a) val=half rise=2 targ v(in_b) val=half rise=2
   let dpair[1] = skew * 1e12
   destroy all

@@ -24,7 +24,7 @@ Rref   vdd    iref   10meg
 
 * Breakpoints every 7 ps across the measured edge keep the time step under
 * 3 ps there, as in the trim bench.
-Vstep  guard  0      pulse(0 1m 15.6n 7p 7p 7p 28p 34)
+Vstep  guard  0      pulse(0 1m 15.6n 7p 7p 7p 28p 46)
 Rstep  guard  0      1k
 
 * ------------------------------------------------------------------------------
@@ -98,14 +98,14 @@ foreach pair 31 63 95
   alterparam code_from = $pair
   alterparam code_to = $target
   reset
-  tran 20p 16.6n
+  tran 20p 16.9n
   meas tran skew trig v(in_a) val=half rise=4 targ v(in_b) val=half rise=4
   let dpair[0] = skew * 1e12
   destroy all
 
   alterparam code_from = $target
   reset
-  tran 20p 16.6n
+  tran 20p 16.9n
   meas tran skew trig v(in_a) val=half rise=4 targ v(in_b) val=half rise=4
   let dpair[1] = skew * 1e12
   destroy all

@@ -91,7 +91,7 @@ while count < 40
   if ran[$codev] = 0
     alterparam code = $codev
     reset
-    tran 10p 10.5n 5n
+    tran 10p 10.9n 5n
     wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
     meas tran vbit find v(bit) at=10.4n
     meas tran skew trig v(xcore.in_a) val=level rise=1 targ v(xcore.in_b) val=level rise=1

@@ -17,11 +17,16 @@ startup: bias settling after the reference current is applied
 * ------------------------------------------------------------------------------
 * Supplies and bias current
 * ------------------------------------------------------------------------------
-* The reference current steps from i_start to 8 uA at t_on. With i_start at
-* 8 uA the operating point gives the final currents.
+* The reference current steps from i_start to 8 uA at t_on. It reaches the
+* pin through a PMOS mirror, as from a current reference on the chip, so the
+* pin stays below VDD while the bias starts. Rsrc only defines the source's
+* gate while it carries nothing. With i_start at 8 uA the operating point
+* gives the final currents.
 Vdd    vdd    0      {vdd}
-Iref   vdd    iref   pwl(0 {i_start} {t_on} {i_start} {t_on+t_edge} 8u)
-Rref   vdd    iref   10meg
+Iset   src    0      pwl(0 {i_start} {t_on} {i_start} {t_on+t_edge} 8u)
+XMsrc  src    src    vdd vdd sg13_lv_pmos w=4u l=2u ng=1    $ reference diode of the source
+XMout  iref   src    vdd vdd sg13_lv_pmos w=4u l=2u ng=1    $ source output
+Rsrc   vdd    src    1g
 
 Xcode  code0 code1 code2 code3 code4 code5 code6 vdd 0 code_drive code={code}
 
@@ -40,7 +45,7 @@ Xpair  edge edge edge bias_n bias_p tail_a tail_b in_a in_b strobe vdd 0 delay_p
 Xlatch in_a in_b q qb vdd 0 nand_latch
 
 * tail current through a replica whose drain follows tail A
-XMunit unit_d bias_n 0 0 sg13_lv_nmos w=0.5u l=15u ng=1   $ one tail unit, a light load on bias_n
+XMunit unit_d bias_n 0 0 sg13_lv_nmos w=0.3u l=9u ng=1    $ one tail unit, a light load on bias_n
 Eunit  unit_m 0      tail_a 0 1
 Vunit  unit_m unit_d 0
 
@@ -52,7 +57,7 @@ Cw_bias_d  bias_dac 0 7.5f
 Cw_bias_p  bias_p   0 7.5f
 
 .control
-save i(vma) i(vunit)
+save i(vma) i(vunit) v(iref)
 
 * ------------------------------------------------------------------------------
 * Final currents
@@ -78,6 +83,7 @@ meas tran dac_settled when dac_error=0.01 cross=last
 meas tran tail_settled when tail_error=0.01 cross=last
 meas tran dac_error_end find dac_error at=100u
 meas tran tail_error_end find tail_error at=100u
+meas tran iref_peak max v(iref)
 
 let dac_settle_us = (dac_settled - t_on_cs) * 1e6
 let tail_settle_us = (tail_settled - t_on_cs) * 1e6
@@ -91,6 +97,7 @@ echo "end_error_pct = $&end_error_pct"
 echo "dac_settle_us = $&dac_settle_us"
 echo "tail_settle_us = $&tail_settle_us"
 echo "settle_us = $&settle_us"
+echo "iref_peak_v = $&iref_peak"
 .endc
 
 .end

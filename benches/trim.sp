@@ -25,7 +25,7 @@ Rref   vdd    iref   10meg
 * Breakpoints every 7 ps from the third edge to the latest input rise keep the
 * time step under 3 ps there. A free 20 ps step left up to 0.5 ps of noise on
 * D, and 10 ps breakpoints up to 0.05 ps.
-Vstep  guard  0      pulse(0 1m 10.6n 7p 7p 7p 28p 34)
+Vstep  guard  0      pulse(0 1m 10.6n 7p 7p 7p 28p 46)
 Rstep  guard  0      1k
 
 * ------------------------------------------------------------------------------
@@ -89,7 +89,7 @@ while c < 128
   if c = 0 | c = 64 | c = 127
     tran 20p 15.5n
   else
-    tran 20p 11.6n
+    tran 20p 11.9n
   end
 
   meas tran skew trig v(in_a) val=half rise=3 targ v(in_b) val=half rise=3

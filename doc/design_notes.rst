@@ -343,6 +343,139 @@ is 0.93 ps and the 30 nA DAC units run in weak inversion, which raises their
 current spread for the same gate area. Both rows stand unmet in
 ``signoff/pending``.
 
+2.19 Tail node settling after a code change
+-------------------------------------------
+Copies of the ``hold`` deck run in plain ngspice (tt, both drawn blocks
+extracted, tails of 36 um by 15 um in 2 um fingers, 40-unit DAC diode) showed
+why code_settling missed. After the code stepped from 31 to 32 on the second
+edge, tail_a sat 2.7 mV below and tail_b 2.3 mV above their settled levels,
+and the difference decayed with a time constant of about 3 ns. D at the
+fourth edge was 0.41 ps above D of code 32 from its own operating point,
+and 0.03 ps above it at the sixth edge. A step of bit 4 alone lagged by
+0.21 ps rising and 0.47 ps falling out of 12.9 ps, and the step from 32 to
+31 also gave +0.54 ps, so a carry shows the difference between the lags of
+the bits that rise and those that fall. The slow node is the tail node,
+which the channel of the large tail source loads while it works near the
+edge of saturation. This cause is read from the waveforms and the
+geometry runs below, not isolated by a run of one device.
+
+Shorter tail sources of the same W/L keep the trim law and settle faster.
+The table gives the ``hold`` and ``carry`` benches at tt for each tail source
+tried (``signoff sim`` on scratch copies, both blocks extracted, 40-unit DAC
+diode). The 18 um by 7.5 um source and the saturated 72 um by 7.5 um one
+settle as fast, but their carries exceed the steps between them by up to
+0.85 LSB and 2.8 LSB, and the saturated one halves the D per DAC unit to
+0.43 ps. The tails are now 21.6 um by 9 um, 72 units of 0.3 um by 9 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Tail source per side
+     - code_settling
+     - Carries 15, 31, 63 and 95
+   * - 36 um by 15 um
+     - 0.41 ps
+     - not run at this setting
+   * - 27 um by 11.25 um
+     - 0.081 ps
+     - 0.77, 0.75, 0.74, 0.75 ps
+   * - 21.6 um by 9 um
+     - 0.033 ps
+     - 0.78, 0.78, 0.80, 0.78 ps
+   * - 18 um by 7.5 um
+     - 0.029 ps
+     - 0.77, 0.86, 1.06, 0.86 ps
+   * - 72 um by 7.5 um
+     - 0.032 ps
+     - 0.76, 0.92, 1.26, 0.93 ps
+
+2.20 Offset draws and the restoring inverter
+--------------------------------------------
+The kit draws the mismatch of each instance in netlist order, and bias_mirror
+is instantiated ahead of the delay pair. Five more instances in bias_mirror
+(note 2.21) therefore gave a different sample of 30 draws for the same delay
+pair, and the deck of ``benches/mismatch.py`` (D at code 64, schematic, seeds
+1 to 30) moved from 7.30 to 11.04 ps, with single seeds at -28 to +20 ps.
+A sample of 30 seeds is therefore far less certain than the 13% of a
+Gaussian sample. The device groups do not add: in seed 1 the splitter alone
+gave +1.9 ps, the delay pair alone +5.9 ps and every device -22.1 ps. The
+waveforms of that seed show why. The edge lifts the starved node to about
+1.5 V, the node then slides down towards the common node, and the restoring
+inverter trips at 0.48 to 0.50 V, where the two merge and the slope is
+lowest.
+
+The table gives the deck's sigma on the sample with the larger spread for
+changes of the restoring inverter and of the minimum-length inverters after
+it (scratch copies, same draws in every row). A longer, wider PMOS, a longer
+NMOS and a 0.2 um length for the mid inverter and the dump drive together cut
+the sigma by 15%, and these were taken. A 0.2 um splitter gained 1% more for
+slower edges and was left out. Larger NMOS areas raised the sigma, since
+their gate load outweighs their smaller spread.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Restoring inverter and other changes
+     - Sigma of D
+   * - PMOS 2 um by 0.15 um, NMOS 0.4 um by 0.3 um, as before
+     - 10.67 ps
+   * - NMOS 0.8 um by 0.6 um
+     - 11.41 ps
+   * - NMOS 0.6 um by 0.45 um
+     - 10.99 ps
+   * - PMOS 2.6 um by 0.2 um
+     - 9.97 ps
+   * - PMOS 3 um by 0.25 um
+     - 9.88 ps
+   * - PMOS 4 um by 0.3 um
+     - 10.34 ps
+   * - PMOS 3 um by 0.2 um
+     - 9.77 ps
+   * - PMOS 3 um by 0.2 um, mid inverter and dump drive at 0.2 um
+     - 9.34 ps
+   * - PMOS 3 um by 0.2 um, NMOS 0.4 um by 0.6 um
+     - 9.42 ps
+   * - PMOS 4 um by 0.2 um, NMOS 0.4 um by 0.45 um
+     - 9.41 ps
+   * - PMOS 3 um by 0.2 um, NMOS 0.4 um by 0.6 um, mid inverter and dump drive at 0.2 um (taken)
+     - 9.04 ps
+   * - as taken, splitter at 0.2 um
+     - 8.96 ps
+
+2.21 Reference at the tail level
+--------------------------------
+The tail units work near the edge of saturation at 0.16 to 0.27 V, while the
+reference diode works at its own Vgs, so a tail unit carried 3% to 10% less
+than its share and unit_ratio missed. A low-voltage cascode reference was
+tried as the second attempt at that row: a cascode held the reference and
+the feed at the tail level from a half-current replica of the pair's cascode
+bias, and a small NMOS lifted the replica's gate while bias_n was high at
+power-up. The ``bias`` bench then gave 0.16%, 4.32% and 6.12% at tt, ss_cold
+and ff_hot, with the tail unit within 0.9% of its share. The rest came from
+the DAC path, mostly from the sinks working at the tail level while the DAC
+diode works at bias_dac, which moves a unit by about 2% per 100 mV (review
+finding R30). The loop of feed, bias_p and replica had a state with no
+current, however, and at ss_cold the operating point of the resolution and
+search decks did not converge (gmin and source stepping failed) and the trim
+bench ran past signoff's 30 minutes. The plain diode reference was kept and
+unit_ratio stays unmet.
+
+2.22 Figures after the changes
+------------------------------
+With the new tails, the restoring inverter of note 2.20 and the starved-node
+column of note 6.4, the DAC gain rose, and the DAC diode now has 46 units.
+A ``signoff run`` of ``signoff/entropy.toml`` on a scratch copy with both
+blocks extracted gave peak_offset 9.94 ps over 30 seeds at tt, the third
+attempt at that row, and code_settling 0.030 to 0.034 ps. The reach at
+ff_hot was 41.1 ps and the largest step 0.89 ps at ss_cold. Power was
+249.1 uW at tt. In that run the slower inverters of stage S put bit_setup at
+4.15 ns at ss_cold, and the latch inputs fell after the end of the
+resolution transient at ss_cold. Stage S only times the strobe, so its
+inverters went back to minimum sizes, and the resolution transient now
+runs to 10.9 ns. ``signoff sim`` then gave bit_setup 3.98 ns at ss_cold and
+a strobe window of 2.60 ns there. carry_step reached 1.205 ps over the
+30 seeds, and unit_ratio 14.6% at ff_hot, both unmet.
+
 3 Logic and co-simulation
 =========================
 
@@ -438,6 +571,25 @@ The first deck of ``benches/mismatch.py`` measured against ``{vdd/2}`` inside
 its control block, where the parameter is not defined, so every measure
 failed. The check of each run's log caught it, and the deck now writes the
 level as a number.
+
+4.8 Breakpoints short of the latest input rise
+----------------------------------------------
+The 7 ps breakpoints of the ``carry`` bench ended at 6.55 ns, while in_a
+rose at 6.59 ns at ss_cold for the low carries, so those edges were measured
+on the free 20 ps step. The ``trim`` bench had the same gap at 11.55 ns
+against 11.62 ns at code 0, and once the finger change of note 5.7 raised
+the gain its transient stopped at 11.6 ns before in_a rose at the lowest
+codes, so its ss_cold run gave no value. The breakpoints of the ``carry``,
+``trim`` and ``hold`` benches now run for 46 periods, to 6.89, 11.89 and
+16.89 ns, and their transients to 6.9, 11.9 and 16.9 ns.
+
+4.9 Reference source of the start-up bench
+------------------------------------------
+The ``startup`` bench fed iref from an ideal current source with 10 Mohm
+across it. During start-up at ss_cold the pin rose to 6.4 V, and before the
+step the resistor leaked 70 nA into the mirror (review finding R31). The
+bench now feeds the pin from a PMOS mirror that carries the current step,
+so the pin stays below VDD and carries nothing before the step.
 
 5 Review runs
 =============
@@ -565,6 +717,20 @@ its 63 runs, and the resolution bench about 34 minutes for its 33 runs. On a
 2-core machine the run would take about two hours, near CI's 120-minute
 limit.
 
+5.7 Solver tolerance and tail fingers
+-------------------------------------
+Two changes cut the CPU time of the benches without changing what they
+cover. Copies of the ``trim`` deck run in plain ngspice at tt with both
+blocks extracted, over codes 0, 1, 31, 32, 63, 64, 65 and 127, gave D within
+0.02 ps and steps within 0.002 ps at reltol 3e-4 against 1e-4, in 75 s of
+CPU time against 145 s, so the configuration now runs at 3e-4. A maximum
+time step of 50 to 200 ps in place of 20 ps saved nothing, since the
+truncation error sets the step. In the extracted netlist every finger is a
+device, and the tails in 0.5 um fingers made 168 of them. In 2 um fingers
+the ``carry`` bench at tt took 48.3 s against 63.1 s (``signoff sim``,
+scratch copies run side by side). The tails now have 1.2 um fingers, 18 a
+side.
+
 6 Layout
 ========
 
@@ -598,6 +764,25 @@ unshielded space check and a distance from every part of each N+ area. A
 1.5 um and a 1.0 um NMOS cannot share diffusion (Gat.d), and a poly pad
 0.155 um from its own gate column breaks Gat.b unless the stub is as wide as
 the pad.
+
+6.4 Starved-node column
+-----------------------
+The Metal3 column of each starved node stood one slot from the column of the
+dump drive, a net that switches with the edge, and the extracted starved
+node carried 2.83 fF to it out of 6.96 fF of wiring. The starved column now
+keeps two empty slots each side. On a scratch version of the drawing the
+coupling fell to 0.61 fF and the wiring to 5.61 fF, while the coupling to
+the restoring output rose from 0.81 to 1.02 fF, since the starved tracks
+grew towards the new column.
+
+6.5 Select layer and supply columns
+-----------------------------------
+With the longer restoring and mid-inverter devices, centring a PMOS over its
+NMOS left 0.46 um between two PMOS Activ areas, where their pSD outlines form
+a notch (pSD.b). A PMOS is now centred only where that leaves at least
+0.70 um, and is placed against its neighbour otherwise. The supply columns
+of stage S also keep a free slot each side, because their via pads at the
+rails are wider than a track (M2.b).
 
 7 Crossings and mismatch runs
 =============================

@@ -7,8 +7,10 @@ requirements and the plan, and a second reading of the plan added R9 and R10.
 Each finding is a failing case worked through by hand. The first cut was
 reviewed again once it ran, which added R11 to R20, and the redesigned race
 path was reviewed by hand and with the reviewer's own decks against the
-requirements and the changed plan alone, which added R21 to R28. The table
-below gives the
+requirements and the changed plan alone, which added R21 to R28. The faster
+tail sources, the new restoring inverter and a trial reference at the tail
+level added R29 to R36, of which R30 to R34 came from a reviewer's decks
+against the requirements and the changed plan. The table below gives the
 case, its severity, the fix taken and the test or run that covers it. A row
 of the project's own configuration is named as ``BENCH.FIGURE``.
 
@@ -255,3 +257,63 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - The cascode and rest-rail feeds were cut to about 1 uA and stage S
        to a quarter of the tail current.
      - Row power at tt on the extracted layout.
+   * - R29
+     - After a code change the tail nodes settle with a time constant of
+       about 3 ns, since the channel of the 36 um by 15 um tail source loads
+       them near the edge of saturation, and D two cycles later is 0.41 to
+       0.80 ps from its settled value.
+     - blocks code_settling
+     - Tail sources of the same W/L at 21.6 um by 9 um (design notes 2.19).
+     - Row code_settling (``hold.hold_delta_max_ps``) at tt, ss_cold and
+       ff_hot.
+   * - R30
+     - With a reference at the tail level, unit_ratio still reaches 6.1% at
+       ff_hot, because the DAC sinks work at the tail level while the DAC
+       diode works at bias_dac, about 2% per 100 mV.
+     - major for unit_ratio
+     - None in this version. The trial reference was not kept (R32), and the
+       row stays unmet.
+     - Row unit_ratio, listed unmet in ``signoff/pending``.
+   * - R31
+     - The start-up bench fed iref from an ideal source with 10 Mohm across
+       it, so the pin rose to 6.4 V during start-up and 70 nA flowed before
+       the step.
+     - minor
+     - The bench feeds the pin from a PMOS mirror (design notes 4.9).
+     - Row bias_startup at tt, ss_cold and ff_hot.
+   * - R32
+     - In the trial reference the cascode of the reference left saturation
+       at ff_hot and its gate replica sat 17 mV from the pair's cascode gate.
+     - minor
+     - The trial reference was dropped, because its operating point did not
+       converge at ss_cold (design notes 2.21).
+     - Not applicable to the kept plain reference.
+   * - R33
+     - The power row had 1.8% margin with the trial reference.
+     - minor
+     - With the plain reference the extra 1 uA branch is gone.
+     - Row power at tt on the extracted layout.
+   * - R34
+     - The A and B tail rows share a centroid but not their second moments,
+       and stage S's tail has narrower fingers than the reference, so it
+       carries a few percent off its share.
+     - note
+     - None needed: stage S only times the strobe, and a quadratic gradient
+       leaves a residue far below the random spread.
+     - Strobe rows at tt, ss_cold and ff_hot.
+   * - R35
+     - A 30-seed sample of the offset moves by half its value when the
+       draws shift, since single seeds reach 20 to 28 ps where the starved
+       node trips near its merge with the common node.
+     - major for peak_offset
+     - Restoring inverter of 3 um by 0.2 um PMOS and 0.4 um by 0.6 um NMOS,
+       mid inverter and dump drive at 0.2 um, and the starved-node column
+       kept clear of the dump drive (design notes 2.20 and 6.4).
+     - Row peak_offset, 30 seeds at tt on the extracted layout, and
+       ``make mismatch-groups``.
+   * - R36
+     - Device comments still gave the currents and finger widths of earlier
+       versions.
+     - note
+     - Comments corrected with the device changes.
+     - Read against the netlists.

@@ -28,6 +28,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 PITCH      = 0.42    # tracks and columns, Mn.a plus Mn.b
 DEVICE_GAP = 0.26    # Activ to Activ in a row, strips 0.56 apart
+SELECT_GAP = 0.70    # Activ to Activ where the pSD of two devices stays apart (pSD.b)
 BLOCK_GAP  = 1.00    # between the dummies of stages A and B
 STRIP_GAP  = 0.80    # ntap Activ of the stage strip to the ptap Activ of the strip above
 TRACK_EDGE = 0.45    # outermost track centre to its row or rail
@@ -61,10 +62,10 @@ STAGE_NMOS = [
     ("XMo{s}",   4.0,   0.13, 2,  "edge_{s}",    "y_{s} starved_{s} y_{s}"),  # race switch, two fingers
     ("XMh{s}1",  0.3,   0.13, 1,  "restore_{s}", "starved_{s} hold_{s}"),    # hold
     ("XMh{s}2",  0.3,   0.13, 1,  "edge_{s}",    "hold_{s} vss"),            # hold release
-    ("XMr{s}n",  0.4,   0.3,  1,  "starved_{s}", "vss restore_{s}"),         # restoring inverter
-    ("XMm{s}n",  1.0,   0.13, 1,  "restore_{s}", "vss mid_{s}"),             # mid inverter
+    ("XMr{s}n",  0.4,   0.6,  1,  "starved_{s}", "vss restore_{s}"),         # restoring inverter
+    ("XMm{s}n",  1.0,   0.2,  1,  "restore_{s}", "vss mid_{s}"),             # mid inverter
     ("XMq{s}n",  1.5,   0.13, 1,  "mid_{s}",     "vss {out}"),               # driver
-    ("XMi{s}n",  0.5,   0.13, 1,  "edge_{s}",    "vss edgen_{s}"),           # dump drive
+    ("XMi{s}n",  0.5,   0.2,  1,  "edge_{s}",    "vss edgen_{s}"),           # dump drive
 ]
 
 #   device       w      l     ng  gate           strips                  over
@@ -73,10 +74,10 @@ STAGE_PULL_PMOS = [
     ("XMg{s}1",  0.3,   0.13, 1,  "edge_{s}",    "pull_{s}1 starved_{s}", "XMh{s}1"),  # pull-up switch
 ]
 STAGE_PMOS = [
-    ("XMr{s}p",  2.0,   0.15, 1,  "starved_{s}", "vdd restore_{s}",      "XMr{s}n"),  # restoring inverter
-    ("XMm{s}p",  2.0,   0.13, 1,  "restore_{s}", "vdd mid_{s}",          "XMm{s}n"),  # mid inverter
+    ("XMr{s}p",  3.0,   0.2,  1,  "starved_{s}", "vdd restore_{s}",      "XMr{s}n"),  # restoring inverter
+    ("XMm{s}p",  2.0,   0.2,  1,  "restore_{s}", "vdd mid_{s}",          "XMm{s}n"),  # mid inverter
     ("XMq{s}p",  3.0,   0.13, 1,  "mid_{s}",     "vdd {out}",            "XMq{s}n"),  # driver
-    ("XMi{s}p",  1.0,   0.13, 1,  "edge_{s}",    "vdd edgen_{s}",        "XMi{s}n"),  # dump drive
+    ("XMi{s}p",  1.0,   0.2,  1,  "edge_{s}",    "vdd edgen_{s}",        "XMi{s}n"),  # dump drive
 ]
 
 # Dummy NOR inputs load edge_a and edge_b as the strobe NOR loads edge_s.
@@ -123,15 +124,27 @@ STROBE_PMOS = [
     ("XMfsp2",   2.0,   0.13, 1,  "edge_s",      "nor_s strobe",         "XMfsn2"),   # strobe NOR
 ]
 
+# Empty column slots kept each side of a net's Metal3 column. The starved node
+# had its column beside the dump drive's, which put 2.8 fF of a switching net
+# on it.
+GUARDED = {"starved_": 2}
+
 # Track order away from each row: the race-critical nets sit nearest.
 NEAR_ROW = ("starved_", "restore_", "mid_", "in_", "out_", "y_", "common_")
 
 
+# Stage S only times the strobe, so its inverters keep the fast minimum sizes.
+STROBE_STAGE_SIZES = {"XMr{s}n": (0.4, 0.3), "XMr{s}p": (2.0, 0.15), "XMm{s}n": (1.0, 0.13),
+                      "XMm{s}p": (2.0, 0.13), "XMi{s}n": (0.5, 0.13), "XMi{s}p": (1.0, 0.13)}
+
+
 def expand(rows, letter, out):
     """Stage device rows with the stage's nets filled in."""
+    sized = [(name, *STROBE_STAGE_SIZES[name], *rest) if letter == "s" and name in STROBE_STAGE_SIZES
+             else (name, w, l, *rest) for name, w, l, *rest in rows]
     return [(name.format(s=letter), w, l, ng, gate.format(s=letter, out=out),
              strips.format(s=letter, out=out).split(), *(text.format(s=letter) for text in over))
-            for name, w, l, ng, gate, strips, *over in rows]
+            for name, w, l, ng, gate, strips, *over in sized]
 
 
 def activ_width(l, ng):
@@ -180,7 +193,9 @@ class Block:
             width = activ_width(l, ng)
             if over and over[0]:
                 under = below[over[0]]
-                left = max(left, under["left"] + (activ_width(under["l"], under["ng"]) - width) / 2)
+                centred = under["left"] + (activ_width(under["l"], under["ng"]) - width) / 2
+                if centred - left >= SELECT_GAP - DEVICE_GAP:
+                    left = centred
             placed.append({"name": name, "w": w, "l": l, "ng": ng, "gate": gate, "strips": strips, "left": left})
             left += width + DEVICE_GAP
         return placed
@@ -204,16 +219,19 @@ class Block:
 # ------------------------------------------------------------------------------
 # Tail array, bottom to top
 # ------------------------------------------------------------------------------
-# Every row is one ng=3 device of 0.5 um by 15 um fingers, about as wide as
-# the stage strips. The A and B rows run ABBA above stage S's rows and BAAB
-# below, so both tails share one centroid, and S borders a B row below and an
-# A row above. A dummy row closes each end. Each row's drain line spans the
-# same width whichever tail it carries, and the tail columns stand mirrored
-# about x = 0.
+# Every row is one ng=3 device of 9 um long fingers, about as wide as the
+# stage strips. Six A rows and six B rows stand about stage S's two rows as
+# BAAB BA, SS, AB ABBA, so both tails share S's centroid. A dummy row closes
+# each end. Each row's drain line spans the same width whichever tail it
+# carries, and the tail columns stand mirrored about x = 0. Wide fingers keep
+# the extracted netlist short: each finger is a device of its own there.
 
-TAIL_ROWS  = "D" + "BAAB" * 6 + "S" * 6 + "ABBA" * 6 + "D"
+TAIL_ROWS  = "D" + "BAAB" + "BA" + "SS" + "AB" + "ABBA" + "D"
 TAIL_NETS  = {"A": "tail_a", "B": "tail_b", "S": "tail_s"}
-TAIL_UNIT  = (1.5, 15.0, 3)   # w, l, ng: three 0.5 um fingers a row, 24 rows for A and B, 6 for S
+TAIL_UNIT  = {"A": (3.6, 9.0, 3),    # w, l, ng: three 1.2 um fingers a row, 18 fingers a tail
+              "B": (3.6, 9.0, 3),
+              "S": (2.7, 9.0, 3),    # two rows of three 0.9 um fingers, 5.4 um
+              "D": (3.6, 9.0, 3)}
 BAR_GAP    = 0.66    # Activ to Activ across a shared gate bar
 OUTER_BAR  = 0.90    # Activ to the next ptap across an outward dummy bar
 
@@ -228,6 +246,7 @@ class DelayPair:
     def __init__(self):
         self.drawing = cells.Drawing("delay_pair")
         self.used_columns = []
+        self.kept_clear = []
 
     # --------------------------------------------------------------------------
     # Tail array
@@ -236,7 +255,7 @@ class DelayPair:
     def tail_array(self, reach):
         """Tail rows; every ptap spans at least -reach..reach, the widest strip."""
         d = self.drawing
-        w, l, ng = TAIL_UNIT
+        _, l, ng = TAIL_UNIT["A"]
         half = activ_width(l, ng) / 2
         self.tie_half = max(half + 1.10, reach)
         self.tail_strips = [-half + 0.15 + index * (l + 0.38) for index in range(ng + 1)]
@@ -260,7 +279,7 @@ class DelayPair:
             else:
                 bottom = top + BAR_GAP
                 bars.append((top + BAR_GAP / 2, "bias_n"))
-            device = d.device("nmos", gates[0], bottom, w, l, ng)
+            device = d.device("nmos", gates[0], bottom, TAIL_UNIT[kind][0], l, ng)
             top = device.activ.top
             rail_above = index % 2 == 0
             rail_y = (top + TIE_SPACE + 0.09) if rail_above else (bottom - TIE_SPACE - 0.09)
@@ -299,15 +318,18 @@ class DelayPair:
     # Columns
     # --------------------------------------------------------------------------
 
-    def column_x(self, target, width, at, avoid=(), inside=None, mirrored=False):
+    def column_x(self, target, width, at, avoid=(), inside=None, mirrored=False, guard=0):
         """The free column slot nearest target (local) across a block of this
         width, in the block's own frame, so that mirrored blocks get mirrored
-        columns. A mirrored column has a twin at -x on the same net."""
+        columns. A mirrored column has a twin at -x on the same net. A guarded
+        column keeps guard empty slots each side, which no later column takes."""
         count = int((width - 0.20) / PITCH)
         slots = sorted((0.20 + k * PITCH for k in range(count)), key=lambda x: abs(x - target))
+        clear = (guard + 1) * PITCH - 0.01
 
         def free(x):
-            return all(abs(x - used) > PITCH - 0.01 for used in self.used_columns) and \
+            return all(abs(x - used) > clear for used in self.used_columns) and \
+                all(abs(x - kept) > PITCH - 0.01 for kept in self.kept_clear) and \
                 all(abs(x - point) > 0.45 for point in avoid) and \
                 (inside is None or inside[0] <= x <= inside[1])
 
@@ -316,6 +338,7 @@ class DelayPair:
             xs = [x, -x] if mirrored else [x]
             if all(free(point) for point in xs) and not (mirrored and abs(x) < PITCH):
                 self.used_columns += xs
+                self.kept_clear += [point + k * PITCH for point in xs for k in range(-guard, guard + 1) if k]
                 return xs
         raise RuntimeError(f"no column slot near {target:.2f}")
 
@@ -428,7 +451,8 @@ class DelayPair:
                 avoid, inside = (), None
                 if net in self.tail_lines:
                     avoid, inside = self.tail_strips, self.tail_span
-                xs = self.column_x(statistics.median(points), block.width, at, avoid, inside, net in links)
+                guard = GUARDED.get(next((prefix for prefix in GUARDED if net.startswith(prefix)), ""), 0)
+                xs = self.column_x(statistics.median(points), block.width, at, avoid, inside, net in links, guard)
                 columns[(name, net)] = {"net": net, "xs": xs, "ys": [], "extra": extra}
                 for channel in where:
                     key = (name, channel, net) if net not in SHARED[channel] else ("shared", channel, net)
@@ -523,11 +547,13 @@ def draw(path):
     for net in ("cascode", "rest", "bias_p"):
         channel = next(channel for channel, nets in SHARED.items() if net in nets)
         upper["columns"][("S", net)]["extra"].append(("VIA2", lower_tracks[("shared", channel, net)]["y"]))
+    # The supply columns keep a free slot each side, since their rail via pads
+    # are wider than a track (M2.b).
     span = (max(lower["well"].left, well.left) + 0.5, min(lower["well"].right, well.right) - 0.5)
-    xs = pair.column_x(0.5, stage_s.width, s_frame, inside=span, mirrored=True)
+    xs = pair.column_x(0.5, stage_s.width, s_frame, inside=span, mirrored=True, guard=1)
     pair.draw_column({"net": "vdd", "xs": xs, "ys": [],
                       "extra": [("NTAP", lower["rails"]["NTAP"]), ("NTAP", upper["rails"]["NTAP"])]})
-    xs = pair.column_x(0.5, stage_s.width, s_frame, mirrored=True)
+    xs = pair.column_x(0.5, stage_s.width, s_frame, mirrored=True, guard=1)
     pair.draw_column({"net": "vss", "xs": xs, "ys": [],
                       "extra": [("PTAP", lower["rails"]["PTAP"]), ("PTAP", upper["rails"]["PTAP"])]})
 

@@ -45,8 +45,10 @@ before its first step.
 
 ## 2 Results
 
-The table below gives the figures of the CI run of `signoff run
-signoff/entropy.toml` on a clean clone at commit 99e34c1, with nand_latch and
+The table below gives the figures of a `signoff run signoff/entropy.toml` on
+the netlists of this version before stage S's inverters went back to
+minimum sizes, and the bit_setup and ss_cold strobe figures of `signoff sim`
+runs of the search and resolution benches after that change, with nand_latch and
 delay_pair simulated from their extracted layouts and the other blocks from
 their schematics with estimated wire loads, at tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). No figure comes from the model,
@@ -55,18 +57,18 @@ corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| trim_reach_low | at least 40 ps | 44.83 ps | ff_hot | met |
-| trim_reach_high | at least 40 ps | 44.12 ps | ff_hot | met |
+| trim_reach_low | at least 40 ps | 41.83 ps | ff_hot | met |
+| trim_reach_high | at least 40 ps | 41.08 ps | ff_hot | met |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.930 ps | ss_cold | met |
-| peak_offset | sigma at most 10 ps | 10.06 ps | tt, 30 seeds | unmet, attempt 2 of 3, pending |
-| peak_near_zero | at most 1.0 ps | 0.097 ps | ss_cold | met |
-| resolution_one_step | at most 2.0 ns | 0.827 ns | ss_cold | met |
+| trim_step | at most 1.0 ps | 0.891 ps | ss_cold | met |
+| peak_offset | sigma at most 10 ps | 9.94 ps | tt, 30 seeds | met at attempt 3 |
+| peak_near_zero | at most 1.0 ps | 0.099 ps | ss_cold | met |
+| resolution_one_step | at most 2.0 ns | 0.836 ns | ss_cold | met |
 | search_residual | at most 2 codes | 1 | all corners | met |
 | function_typical | at least 200 Mb/s | 200 Mb/s | tt | met |
 | function_corners | 0 missed bits | 0 | all corners | met |
-| power | at most 250 uW | 243.0 uW | tt | met |
-| noise_sigma (stretch) | at least 0.5 ps | 1.75 ps, an estimate from .noise | ff_hot | met |
+| power | at most 250 uW | 249.1 uW | tt | met |
+| noise_sigma (stretch) | at least 0.5 ps | 2.22 ps, an estimate from .noise | ff_hot | met |
 | model_code, model_peak, model_convergence, min_entropy | | not measured | | model not built, pending |
 | logic_bench, logic_reset, flow rows | | not measured | | not built, pending |
 
@@ -75,26 +77,26 @@ The rows named with mismatch run the 30 fixed seeds of the sampled rows.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tail_swing | at most 50 mV | 3.5 mV | ff_hot | met |
-| strobe_window | at least 2.1 ns | 2.588 ns | tt | met |
-| strobe_lead | at least 0.1 ns | 0.291 ns | tt | met |
-| precharge_lead | at least 0.15 ns | 0.438 ns | ff_hot | met |
-| strobe_window_mismatch | at least 2.1 ns | 2.554 ns | tt, 30 seeds | met |
-| strobe_lead_mismatch | at least 0.1 ns | 0.240 ns | tt, 30 seeds | met |
-| precharge_lead_mismatch | at least 0.15 ns | 0.476 ns | tt, 30 seeds | met |
-| code_settling | at most 0.1 ps | 0.805 ps | ss_cold | unmet, pending |
+| tail_swing | at most 50 mV | 7.1 mV | ff_hot | met |
+| strobe_window | at least 2.1 ns | 2.467 ns | tt | met |
+| strobe_lead | at least 0.1 ns | 0.786 ns | ss_cold (tt, ss_cold run) | met |
+| precharge_lead | at least 0.15 ns | 0.659 ns | tt (tt, ss_cold run) | met |
+| strobe_window_mismatch | at least 2.1 ns | 2.667 ns | tt, 30 seeds | met |
+| strobe_lead_mismatch | at least 0.1 ns | 0.501 ns | tt, 30 seeds | met |
+| precharge_lead_mismatch | at least 0.15 ns | 0.637 ns | tt, 30 seeds | met |
+| code_settling | at most 0.1 ps | 0.034 ps | ss_cold | met |
 | history | at most 0.05 ps | 0.022 ps | ss_cold, without mismatch | met |
-| bit_setup | at most 4.0 ns | 3.945 ns | ss_cold | met |
-| bias_startup | at most 10.24 us | 8.92 us | ff_hot | met |
+| bit_setup | at most 4.0 ns | 3.977 ns | ss_cold | met |
+| bias_startup | at most 10.24 us | 7.68 us | ff_hot | met |
 | sampler_bits | 0 wrong | 0 | all corners | met |
-| unit_ratio | at most 5% | 11.5% | ff_hot | unmet, pending |
+| unit_ratio | at most 5% | 14.6% | ff_hot | unmet, attempt 2 of 3, pending |
 | carry_monotonic_nominal | 0 reversals | 0 | all corners | met |
-| carry_step | at most 1.0 ps | 1.18 ps | ss_cold, 30 seeds | unmet, pending |
+| carry_step | at most 1.0 ps | 1.205 ps | 30 seeds | unmet, pending |
 | carry_monotonic | 0 reversals | 0 | tt and ss_cold, 30 seeds | met |
 
 The drawn blocks pass their own configurations with DRC clean and LVS
-matched: nand_latch is 37.9 um2 and delay_pair 8491 um2 (`signoff run
-signoff/nand_latch.toml` and `signoff/delay_pair.toml` in the same CI run).
+matched: nand_latch is 37.9 um2 and delay_pair 5310 um2 (`signoff run
+signoff/nand_latch.toml` and `signoff/delay_pair.toml` on this version).
 Their plots are written by `layout/plot.py`.
 
 ![NAND latch layout](doc/layout_nand_latch.png)
