@@ -731,6 +731,16 @@ the ``carry`` bench at tt took 48.3 s against 63.1 s (``signoff sim``,
 scratch copies run side by side). The tails now have 1.2 um fingers, 18 a
 side.
 
+5.8 CI time after the changes
+-----------------------------
+The run of ``.ci/run`` on a clean clone at commit 2c32b19, alone on the
+machine's 8 cores, took 1184 s (19.7 minutes) of wall time and 144.8
+CPU-minutes (144.1 user and 0.7 system), as printed by its own closing
+``times`` line, against 30 minutes and 150 CPU-minutes. The same run gave
+peak_offset 7.67 ps over its 30 seeds, against 9.94 ps in the scratch run of
+note 2.22 before stage S's inverters went back to minimum sizes, which shows
+again how much a 30-seed figure depends on its draws (note 2.20).
+
 6 Layout
 ========
 

@@ -45,10 +45,8 @@ before its first step.
 
 ## 2 Results
 
-The table below gives the figures of a `signoff run signoff/entropy.toml` on
-the netlists of this version before stage S's inverters went back to
-minimum sizes, and the bit_setup and ss_cold strobe figures of `signoff sim`
-runs of the search and resolution benches after that change, with nand_latch and
+The table below gives the figures of the CI run of `signoff run
+signoff/entropy.toml` on a clean clone at commit 2c32b19, with nand_latch and
 delay_pair simulated from their extracted layouts and the other blocks from
 their schematics with estimated wire loads, at tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). No figure comes from the model,
@@ -57,18 +55,18 @@ corner.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| trim_reach_low | at least 40 ps | 41.83 ps | ff_hot | met |
-| trim_reach_high | at least 40 ps | 41.08 ps | ff_hot | met |
+| trim_reach_low | at least 40 ps | 44.61 ps | ff_hot | met |
+| trim_reach_high | at least 40 ps | 43.87 ps | ff_hot | met |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.891 ps | ss_cold | met |
-| peak_offset | sigma at most 10 ps | 9.94 ps | tt, 30 seeds | met at attempt 3 |
+| trim_step | at most 1.0 ps | 0.876 ps | ss_cold | met |
+| peak_offset | sigma at most 10 ps | 7.67 ps | tt, 30 seeds | met at attempt 3 |
 | peak_near_zero | at most 1.0 ps | 0.099 ps | ss_cold | met |
 | resolution_one_step | at most 2.0 ns | 0.836 ns | ss_cold | met |
 | search_residual | at most 2 codes | 1 | all corners | met |
 | function_typical | at least 200 Mb/s | 200 Mb/s | tt | met |
 | function_corners | 0 missed bits | 0 | all corners | met |
-| power | at most 250 uW | 249.1 uW | tt | met |
-| noise_sigma (stretch) | at least 0.5 ps | 2.22 ps, an estimate from .noise | ff_hot | met |
+| power | at most 250 uW | 246.8 uW | tt | met |
+| noise_sigma (stretch) | at least 0.5 ps | 2.21 ps, an estimate from .noise | ff_hot | met |
 | model_code, model_peak, model_convergence, min_entropy | | not measured | | model not built, pending |
 | logic_bench, logic_reset, flow rows | | not measured | | not built, pending |
 
@@ -77,13 +75,13 @@ The rows named with mismatch run the 30 fixed seeds of the sampled rows.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tail_swing | at most 50 mV | 7.1 mV | ff_hot | met |
+| tail_swing | at most 50 mV | 7.2 mV | ff_hot | met |
 | strobe_window | at least 2.1 ns | 2.467 ns | tt | met |
-| strobe_lead | at least 0.1 ns | 0.786 ns | ss_cold (tt, ss_cold run) | met |
-| precharge_lead | at least 0.15 ns | 0.659 ns | tt (tt, ss_cold run) | met |
-| strobe_window_mismatch | at least 2.1 ns | 2.667 ns | tt, 30 seeds | met |
-| strobe_lead_mismatch | at least 0.1 ns | 0.501 ns | tt, 30 seeds | met |
-| precharge_lead_mismatch | at least 0.15 ns | 0.637 ns | tt, 30 seeds | met |
+| strobe_lead | at least 0.1 ns | 0.786 ns | ss_cold | met |
+| precharge_lead | at least 0.15 ns | 0.601 ns | ff_hot | met |
+| strobe_window_mismatch | at least 2.1 ns | 2.435 ns | tt, 30 seeds | met |
+| strobe_lead_mismatch | at least 0.1 ns | 0.747 ns | tt, 30 seeds | met |
+| precharge_lead_mismatch | at least 0.15 ns | 0.643 ns | tt, 30 seeds | met |
 | code_settling | at most 0.1 ps | 0.034 ps | ss_cold | met |
 | history | at most 0.05 ps | 0.022 ps | ss_cold, without mismatch | met |
 | bit_setup | at most 4.0 ns | 3.977 ns | ss_cold | met |
@@ -91,7 +89,7 @@ The rows named with mismatch run the 30 fixed seeds of the sampled rows.
 | sampler_bits | 0 wrong | 0 | all corners | met |
 | unit_ratio | at most 5% | 14.6% | ff_hot | unmet, attempt 2 of 3, pending |
 | carry_monotonic_nominal | 0 reversals | 0 | all corners | met |
-| carry_step | at most 1.0 ps | 1.205 ps | 30 seeds | unmet, pending |
+| carry_step | at most 1.0 ps | 1.163 ps | 30 seeds | unmet, pending |
 | carry_monotonic | 0 reversals | 0 | tt and ss_cold, 30 seeds | met |
 
 The drawn blocks pass their own configurations with DRC clean and LVS
