@@ -366,6 +366,8 @@ diode). The 18 um by 7.5 um source and the saturated 72 um by 7.5 um one
 settle as fast, but their carries exceed the steps between them by up to
 0.85 LSB and 2.8 LSB, and the saturated one halves the D per DAC unit to
 0.43 ps. The tails are now 21.6 um by 9 um, 72 units of 0.3 um by 9 um.
+The 27 um by 11.25 um drawing failed DRC on its off-grid length, and its
+extracted netlist was simulated all the same.
 
 .. list-table::
    :header-rows: 1
@@ -406,7 +408,8 @@ lowest.
 
 The table gives the deck's sigma on the sample with the larger spread for
 changes of the restoring inverter and of the minimum-length inverters after
-it (scratch copies, same draws in every row). A longer, wider PMOS, a longer
+it (scratch copies of the netlists of the trial of note 2.21, with 0.9 um
+tail fingers, same draws in every row). A longer, wider PMOS, a longer
 NMOS and a 0.2 um length for the mid inverter and the dump drive together cut
 the sigma by 15%, and these were taken. A 0.2 um splitter gained 1% more for
 slower edges and was left out. Larger NMOS areas raised the sigma, since
@@ -474,7 +477,11 @@ resolution transient at ss_cold. Stage S only times the strobe, so its
 inverters went back to minimum sizes, and the resolution transient now
 runs to 10.9 ns. ``signoff sim`` then gave bit_setup 3.98 ns at ss_cold and
 a strobe window of 2.60 ns there. carry_step reached 1.205 ps over the
-30 seeds, and unit_ratio 14.6% at ff_hot, both unmet.
+30 seeds, and unit_ratio 14.6% at ff_hot, both unmet. On the previous
+netlists the largest carry step came with the largest offset (seed 8,
+-31 ps). In the CI run of note 5.8 the worst seeds have offsets of 5 ps or
+less, so that explanation no longer holds, and the cause of the carry-step
+spread is not isolated.
 
 3 Logic and co-simulation
 =========================
@@ -589,7 +596,11 @@ The ``startup`` bench fed iref from an ideal current source with 10 Mohm
 across it. During start-up at ss_cold the pin rose to 6.4 V, and before the
 step the resistor leaked 70 nA into the mirror (review finding R31). The
 bench now feeds the pin from a PMOS mirror that carries the current step,
-so the pin stays below VDD and carries nothing before the step.
+so the pin stays below VDD and carries nothing before the step. With no
+current in the mirror its gate floated, and the operating point at ss_cold
+failed to converge, so 1 Gohm now ties that gate to VDD. The waveforms of the
+CI deck at ss_cold show iref peaking at 0.55 V and the code-127 DAC current
+settling 7.3 us after the step.
 
 5 Review runs
 =============
