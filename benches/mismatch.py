@@ -6,6 +6,8 @@
 
 groups: D at mid-code over fixed seeds at tt, with mismatch on one device
 group at a time (mm_ok=0 on every other sg13_lv instance), then on all.
+offsets: D at mid-code over fixed seeds with mismatch on every device, and
+the seeds that the search run takes from them.
 search: the search bench of benches/search.py at tt under chosen seeds.
 """
 
@@ -230,6 +232,16 @@ def groups(args):
     return 0
 
 
+def offsets(args):
+    seeds = list(range(1, args.seeds + 1))
+    whole = group_run("all devices", r".", seeds, Path(args.scratch), args.jobs)
+    print(f"{'all devices at once':34s} {sigma(whole.values()):6.2f} ps")
+    print("offsets of all devices by seed (D at code 64, ps): "
+          + " ".join(f"{seed}:{value:+.2f}" for seed, value in sorted(whole.items())))
+    print("search seeds: " + ",".join(str(seed) for seed in spread_order(whole, args.count)))
+    return 0
+
+
 def search(args):
     scratch = Path(args.scratch)
     seeds = [int(seed) for seed in args.seeds.split(",")]
@@ -244,8 +256,11 @@ def search(args):
         folder.mkdir(parents=True)
         (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=PDK / "libs.tech" / "ngspice" / "osdi"))
         (folder / "header.spice").write_text(header(seed))
+        # HOME holds the .spiceinit too, for the block decks that the bench runs
+        # in folders of their own.
         env = dict(os.environ, SIGNOFF_HEADER=str(folder / "header.spice"), SIGNOFF_NETLIST=str(cells),
-                   SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="tt", SIGNOFF_SEED=str(seed))
+                   SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.2", SIGNOFF_TEMP="27", SIGNOFF_CORNER="tt",
+                   SIGNOFF_SEED=str(seed), HOME=str(folder))
         result = subprocess.run([sys.executable, str(ROOT / "benches" / "search.py")], cwd=ROOT, env=env,
                                 capture_output=True, text=True)
         (folder / "command.log").write_text(result.stdout + result.stderr)
@@ -275,6 +290,12 @@ def main():
     by_group.add_argument("--jobs", type=int, default=6)
     by_group.add_argument("--scratch", default=str(ROOT / "build" / "mismatch_groups"))
     by_group.set_defaults(run=groups)
+    offset = commands.add_parser("offsets")
+    offset.add_argument("--seeds", type=int, default=30)
+    offset.add_argument("--count", type=int, default=6)
+    offset.add_argument("--jobs", type=int, default=6)
+    offset.add_argument("--scratch", default=str(ROOT / "build" / "mismatch_offsets"))
+    offset.set_defaults(run=offsets)
     searched = commands.add_parser("search")
     searched.add_argument("--seeds", required=True, help="comma-separated seed numbers")
     searched.add_argument("--jobs", type=int, default=6)

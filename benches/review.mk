@@ -5,20 +5,23 @@
 CROSSINGS        := ss_hot_low ff_hot_low ff_cold_high sf_typ fs_typ
 CROSSING_BENCHES := trim bias startup latch strongarm
 
-# Seeds of the 30-seed mismatch-groups run at tt, the three largest offsets of
+# Seeds of the 30-seed mismatch-offsets run at tt, the three largest offsets of
 # each sign, in the order of benches/mismatch.py spread_order.
-SEARCH_SEEDS     ?= 17,19,3,2,4,24
+SEARCH_SEEDS     ?= 26,27,1,23,14,20
 
-.PHONY: mismatch-groups search-mismatch crossings
+.PHONY: mismatch-groups mismatch-offsets search-mismatch crossings
 
 mismatch-groups:
 	$(PYTHON) benches/mismatch.py groups --seeds 30
 
+mismatch-offsets:
+	$(PYTHON) benches/mismatch.py offsets --seeds 30 --count 6
+
 search-mismatch: rtl
 	$(PYTHON) benches/mismatch.py search --seeds $(SEARCH_SEEDS)
 
-crossings: rtl layout
-	@for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
-	        --out build/crossings/$$corner || status=1; \
-	done; exit $${status:-0}
+# One target a crossing, so that make -j runs them side by side.
+crossings: $(addprefix crossing-,$(CROSSINGS))
+
+crossing-%: rtl layout
+	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 --out build/crossings/$*

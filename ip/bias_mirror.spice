@@ -15,14 +15,25 @@ XMref   bias_n   bias_n   vss      vss sg13_lv_nmos w=6u   l=9u   ng=5   $ 20 ta
 * ------------------------------------------------------------------------------
 XMfeed  bias_p   bias_n   vss      vss sg13_lv_nmos w=6u   l=9u   ng=5   $ 20 tail units, 8 uA into the PMOS diode
 XMpd    bias_p   bias_p   vdd      vdd sg13_lv_pmos w=8u   l=4u   ng=16  $ 16 long fingers at 0.5 uA, Vsg high enough for a short pull-up
-XMpf    bias_dac bias_p   vdd      vdd sg13_lv_pmos w=1u   l=4u   ng=2   $ two fingers of the diode, 1 uA to the DAC diode
+
+* ------------------------------------------------------------------------------
+* DAC feed
+* ------------------------------------------------------------------------------
+* Four tail units with their drain near the tail level feed the DAC, so the
+* DAC follows what a tail unit really carries. XMdc is gated by bias_n and
+* holds that level as soon as iref flows. It sits a little above the tail at
+* ss_cold and below it at ff_hot to offset the DAC diode's headroom there.
+XMdc    dac_feed bias_n   dac_tail vss sg13_lv_nmos w=19.2u l=16u  ng=16  $ long and weak, its source 0.28 V below bias_n at tt
+XMdf    dac_tail bias_n   vss      vss sg13_lv_nmos w=1.2u l=9u   ng=1   $ 4 tail units in one tail-width finger, 1.6 uA
+XMdp    dac_feed dac_feed vdd      vdd sg13_lv_pmos w=4u   l=4u   ng=8   $ 8 fingers at 0.2 uA
+XMpf    bias_dac dac_feed vdd      vdd sg13_lv_pmos w=2.5u l=4u   ng=5   $ 5 of 8 diode fingers, 1 uA to the DAC diode
 
 * ------------------------------------------------------------------------------
 * DAC diode
 * ------------------------------------------------------------------------------
-* The diode is 46 DAC units, each two parallel stacks of two 0.5 um by 15 um
-* devices, so the unit carries 1 uA / 46 = 22 nA.
-XMdd1   bias_dac bias_dac dac_s1   vss sg13_lv_nmos w=46u  l=15u  ng=92  $ 46 units share 1 uA, balances the ss_cold step against the ff_hot reach
-XMdd2   dac_s1   bias_dac vss      vss sg13_lv_nmos w=46u  l=15u  ng=92  $ stack device 2
+* The diode is 44 DAC units, each two parallel stacks of two 0.5 um by 15 um
+* devices, so the unit carries 1 uA / 44 = 23 nA.
+XMdd1   bias_dac bias_dac dac_s1   vss sg13_lv_nmos w=44u  l=15u  ng=88  $ 44 units share 1 uA, balances the ss_cold step against the ff_hot reach
+XMdd2   dac_s1   bias_dac vss      vss sg13_lv_nmos w=44u  l=15u  ng=88  $ stack device 2
 
 .ends bias_mirror

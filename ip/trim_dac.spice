@@ -10,7 +10,7 @@
 * A unit is two parallel stacks of two 0.5 um by 15 um devices at bias_dac, and
 * bit k holds 2^k units as 2^(k+1) fingers of each stack device. A two-high
 * stack leaves each device more of the 0.15 V tail of ss_cold than a four-high
-* one, and the unit's 30 um2 of gate at 22 nA sets the carry-step spread.
+* one, and the unit's 30 um2 of gate at 23 nA sets the carry-step spread.
 XMs0a   sink0    bias_dac s0b      vss sg13_lv_nmos w=1u    l=15u  ng=2   $ bit 0, 1 unit
 XMs0b   s0b      bias_dac vss      vss sg13_lv_nmos w=1u    l=15u  ng=2   $ stack device 2
 XMs1a   sink1    bias_dac s1b      vss sg13_lv_nmos w=2u    l=15u  ng=4   $ bit 1, 2 units
