@@ -4,8 +4,8 @@
 # ==============================================================================
 """Main-run verdict from the figures in a search bench command log.
 
-`signoff sim` exits 1 while the model rows of the search bench have no figure,
-so the main job judges the run by the limits of its own rows instead.
+`signoff sim` exits 1 when any row of the search bench misses, a model row
+too, so the main job judges the circuit by the limits of its own rows.
 """
 
 import argparse

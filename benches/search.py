@@ -24,6 +24,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
+import model_run  # noqa: E402
 
 PERIOD = 5e-9
 FIRST_EDGE = 1e-9
@@ -257,6 +258,20 @@ def bit_setup(data, edges, stream_starts, vdd):
     return measure.worst(settle)
 
 
+def stream_window(path, vdd):
+    """Shortest strobe window of the stream cycles after done."""
+    data = measure.read_wrdata(path, CORE_NODES + ["v(done)"])
+    time = data["time"]
+    edges = clock_edges(time, data["v(clk)"], vdd)
+    done_times = measure.crossings(time, data["v(done)"], vdd / 2, "rise")
+    if done_times.size == 0:
+        raise measure.MeasureError(f"{path}: done never rose, so no stream window")
+    after = edges[edges > done_times[0]][:STREAM_CYCLES]
+    return measure.worst([model_run.window_after(time, data["v(xcore.in_a)"], data["v(xcore.in_b)"],
+                                                 data["v(xcore.strobe)"], vdd, start)
+                          for start in after], key=min)
+
+
 def sweep_figures(folder, codes, vdd):
     """Resolution time and D of each swept code, second cycle."""
     table = {}
@@ -288,6 +303,7 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
+        temperature = float(os.environ["SIGNOFF_TEMP"])
     except (KeyError, ValueError) as error:
         print(f"search: environment incomplete ({error})", file=sys.stderr)
         return 2
@@ -315,6 +331,10 @@ def main():
         run_ngspice(sweep, folder / "sweep.log")
         table = sweep_figures(folder, codes, vdd)
         peak = swept_peak(table)
+
+        window = stream_window(folder / "loop.txt", vdd)
+        parameters = model_run.block_parameters(run_ngspice, header, netlist, folder, temperature)
+        model = model_run.model_stage(parameters, window * 1e9, folder)
     except measure.MeasureError as error:
         print(f"search: {error}", file=sys.stderr)
         return 1
@@ -336,6 +356,24 @@ def main():
     print(f"stream_faults = {result['faults']}")
     print(f"raw_rate_mbps = {result['good'] / (STREAM_CYCLES * PERIOD) / 1e6:.6g}")
     print(f"bit_setup_ns = {result['bit_setup'] * 1e9:.6g}")
+
+    print("note: model_sigma_ps and model_drift_ps are estimates from .noise")
+    for name, value in parameters.items():
+        print(f"model_{name} = {value:.6g}")
+    print(f"model_window_ns = {window * 1e9:.6g}")
+    noiseless = model["noiseless"]
+    print(f"model_code = {noiseless['model_code']:.0f}")
+    print(f"model_peak_code = {noiseless['model_peak_code']:.0f}")
+    if result["done"]:
+        print(f"model_code_delta = {abs(noiseless['model_code'] - result['code']):.0f}")
+    print(f"model_peak_delta_codes = {abs(noiseless['model_peak_code'] - peak):.0f}")
+    print(f"model_worst_residual_codes = {model['worst_residual']:.0f}")
+    print(f"model_min_entropy = {model['min_entropy']:.6g}")
+    stream, estimate = model["stream"], model["estimate"]
+    print(f"model_stream_p1 = {stream['model_ones'] / model_run.STREAM_BITS:.6g}")
+    print(f"model_stream_misses = {stream['model_misses']:.0f}")
+    print(f"estimator_p1 = {estimate['p1']:.6g}")
+    print(f"estimator_min_entropy_mcv = {estimate['min_entropy_mcv']:.6g}")
     return 0
 
 

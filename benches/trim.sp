@@ -22,10 +22,10 @@ Xclk   clk    clk_r  vdd 0 sg13g2_buf_2
 Iref   vdd    iref   8u
 Rref   vdd    iref   10meg
 
-* Breakpoints every 7 ps from the third edge to the latest input rise keep the
-* time step under 3 ps there. A free 20 ps step left up to 0.5 ps of noise on
-* D, and 10 ps breakpoints up to 0.05 ps.
-Vstep  guard  0      pulse(0 1m 10.6n 7p 7p 7p 28p 46)
+* Breakpoints every 7 ps from the second edge to the latest input rise keep
+* the time step under 3 ps there. A free 20 ps step left up to 0.5 ps of noise
+* on D, and 10 ps breakpoints up to 0.05 ps.
+Vstep  guard  0      pulse(0 1m 5.6n 7p 7p 7p 28p 46)
 Rstep  guard  0      1k
 
 * ------------------------------------------------------------------------------
@@ -77,28 +77,29 @@ set slot = 0
 * ------------------------------------------------------------------------------
 * Sweep, each code from its own operating point
 * ------------------------------------------------------------------------------
-* Only codes 0, 64 and 127 run on to the third falling edge for the strobe
-* timing, the others stop after the third rising edge to save CPU time. D is
-* measured as one skew, since a difference of two printed times is rounded
-* to 10 fs.
+* D is taken at the second rising edge, whose steps agree with the third's
+* within 0.003 ps. Only codes 0, 64 and 127 run on to the second falling
+* edge for the strobe timing, the others stop after the second rising edge
+* to save CPU time. D is measured as one skew, since a difference of two
+* printed times is rounded to 10 fs.
 let c = 0
 while c < 128
   set codev = "$&c"
   alterparam code = $codev
   reset
   if c = 0 | c = 64 | c = 127
-    tran 20p 15.5n
+    tran 20p 10.5n
   else
-    tran 20p 11.9n
+    tran 20p 6.9n
   end
 
-  meas tran skew trig v(in_a) val=half rise=3 targ v(in_b) val=half rise=3
+  meas tran skew trig v(in_a) val=half rise=2 targ v(in_b) val=half rise=2
   let dcode[$codev] = skew * 1e12
 
-  meas tran tea when v(edge_a)=low rise=3
-  meas tran teb when v(edge_b)=low rise=3
-  meas tran tra when v(xpair.restore_a)=half rise=3
-  meas tran trb when v(xpair.restore_b)=half rise=3
+  meas tran tea when v(edge_a)=low rise=2
+  meas tran teb when v(edge_b)=low rise=2
+  meas tran tra when v(xpair.restore_a)=half rise=2
+  meas tran trb when v(xpair.restore_b)=half rise=2
   meas tran va0 find v(tail_a) at=tea
   meas tran vb0 find v(tail_b) at=teb
   meas tran vamin min v(tail_a) from=tea to=tra
@@ -108,12 +109,12 @@ while c < 128
   let swing[$codev] = max(max(va0 - vamin, vamax - va0), max(vb0 - vbmin, vbmax - vb0)) * 1e3
 
   if c = 0 | c = 64 | c = 127
-    meas tran ta when v(in_a)=half rise=3
-    meas tran tb when v(in_b)=half rise=3
-    meas tran tsf when v(strobe)=half fall=3
-    meas tran tsr when v(strobe)=half rise=3
-    meas tran tfa when v(in_a)=half fall=3
-    meas tran tfb when v(in_b)=half fall=3
+    meas tran ta when v(in_a)=half rise=2
+    meas tran tb when v(in_b)=half rise=2
+    meas tran tsf when v(strobe)=half fall=2
+    meas tran tsr when v(strobe)=half rise=2
+    meas tran tfa when v(in_a)=half fall=2
+    meas tran tfb when v(in_b)=half fall=2
     let lead[$slot] = (min(tfa, tfb) - tsr) * 1e9
     let window[$slot] = (tsr - max(ta, tb)) * 1e9
     let fall_lead[$slot] = (min(ta, tb) - tsf) * 1e9

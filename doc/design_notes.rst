@@ -312,9 +312,8 @@ ff_hot, against 5% for the row unit_ratio (final netlists, ``signoff sim`` of
 the ``bias`` bench). Tail
 units of 0.5 um by 7.5 um and of 1 um by 15 um restored saturation but raised
 the gain ratio between ss_cold and ff_hot to 1.67 and 1.70, which leaves no
-DAC setting that meets both the step and the reach rows. The row stays unmet
-and is listed in ``signoff/pending``. The trim rows, which the ratio serves,
-hold at the three corners with the ratio as it is.
+DAC setting that meets both the step and the reach rows. The row stayed
+unmet until the DAC feed of note 2.23.
 
 2.17 Power after the redesign
 -----------------------------
@@ -482,6 +481,53 @@ netlists the largest carry step came with the largest offset (seed 8,
 -31 ps). In the CI run of note 5.8 the worst seeds have offsets of 5 ps or
 less, so that explanation no longer holds, and the cause of the carry-step
 spread is not isolated.
+
+2.23 DAC feed at the tail level
+-------------------------------
+The ratio of a DAC unit to a tail unit missed its 5% at every corner (notes
+2.16 and 2.21). Ammeters in the ``bias`` deck split the error at tt,
+ss_cold and ff_hot into four parts. The tail unit carried 6.2%, 10% and 3.3%
+less than its share, the feed device 2.3%, -0.8% and 4.5% more than the
+reference, the pull-up mirror 0.2% to 0.8%, and the DAC sink against the DAC
+diode -0.4%, -3.3% and 5.2%. At ff_hot the DAC diode sat at 0.13 V, itself
+near the edge of saturation. In the third attempt the DAC gets its own feed
+from four tail units at bias_n, with a long self-cascode device gated by
+bias_n that holds the feed's drain near the tail level. Both devices conduct
+as soon as iref flows, so no bias depends on a loop and no state without
+current exists. The self-cascode sits a little above the tail at ss_cold and
+below it at ff_hot, which offsets the DAC diode's headroom. The DAC current
+then follows what a tail unit really carries, and it fell by about 10% at
+every corner. The ``trim`` bench then gave a reach of 40.7 and 40.1 ps at
+ff_hot, too close to 40 ps, so the DAC diode went from 46 to 44 units.
+``signoff sim`` of the ``bias`` bench on the final netlists gave unit_ratio
+1.99%, 2.61% and 2.45% at tt, ss_cold and ff_hot, and the ``startup`` bench
+8.15, 7.85 and 8.32 us. The feed adds 1.6 uA, about 2 uW at tt.
+
+2.24 Segmented DAC, not kept
+----------------------------
+The carry steps under mismatch follow the DAC's own static steps. In plain
+ngspice operating points of the ``carry`` deck at ss_cold, the measured steps
+of each seed followed its static DAC steps with a correlation of 0.96 at
+0.81 ps per LSB, and the static steps gave about 1.65% of current spread per
+unit of 30 um2 at 23 nA, where the units work in weak inversion. The binary
+63 to 64 carry sets bit 6 against bits 0 to 5, a spread of sqrt(127) units,
+about 0.19 LSB. As the first attempt at carry_step, bits 3 to 6 were built
+as 15 equal segments of 8 units, each with its own sink stacks and switch
+pair, driven by a static CMOS thermometer decoder of 108 devices inside
+trim_dac. Every carry then sets one segment against the 7 units of bits 0
+to 2. ``signoff sim`` of the ``carry`` bench over the 30 seeds gave a largest
+step of 0.918 ps at ss_cold and 0.833 ps at tt, which meets the row, and the
+``trim`` and ``hold`` benches still met their rows. The block grew from 42
+to 188 devices, however, and eight codes of the ``trim`` deck at tt took
+85 s of CPU time against 49 s with the binary DAC. Every bench that holds the
+DAC grew by about 70%, which would take the CI run far past its 150
+CPU-minutes, so the binary DAC was kept and carry_step stays unmet. A larger
+unit does not serve either: four times the gate area halves the spread but
+slows the bias start-up past its row, and at 23 nA no unit of sensible size
+reaches strong inversion. Segmenting only bits 5 and 6 costs about 14 devices but
+leaves a spread of sqrt(63) units at three of the four carries, which by the
+same figures gives about 1.1 ps at the worst of 30 seeds, an estimate that
+was not run.
 
 3 Logic and co-simulation
 =========================
@@ -812,56 +858,110 @@ rails are wider than a track (M2.b).
 -------------
 ``make crossings`` runs the trim, bias, startup, latch and strongarm benches
 at five crossings of the ranges through ``benches/crossings.toml``, which adds
-those corners to the sign-off configuration. The circuit holds no resistor
-or capacitor of the kit, so no passives crossing applies, and it holds no
+those corners to the sign-off configuration, one ``signoff sim`` a crossing
+so that ``make -j`` runs them side by side. The circuit holds no resistor or
+capacitor of the kit, so no passives crossing applies, and it holds no
 feedback amplifier or self-biased block (the rest rail is a follower from a
-diode stack fed by the bias mirror), so no stability row applies. The table
-gives the figures of the run on the final netlists with both drawn blocks
-extracted. It ran at low priority beside a CI run, and the trim and latch
-benches did not finish within signoff's 30-minute time-out at any crossing,
-so their rows are not measured there and stand in ``signoff/pending``.
+diode stack fed by the bias mirror), so no stability row applies. The bias
+has no loop and conducts as soon as iref flows (note 2.23), and its
+start-up from iref = 0 is the row bias_startup. The tables give the figures
+of the runs on the final netlists, with both drawn blocks extracted. The
+trim bench ran at the second rising edge (note 8.5), and the latch and
+strongarm benches ran before the bias change of note 2.23, which they do not
+hold.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
-     - bias_startup (at most 10.24 us)
-     - sampler_bits (0)
-     - unit_ratio (at most 5%)
+     - trim reach low and high (at least 40 ps)
+     - trim_step (at most 1.0 ps)
+     - trim_monotonic (0)
+     - tail_swing (at most 50 mV)
    * - ss, 1.08 V, 105 C
-     - 9.63 us
+     - 54.65 and 54.07 ps
+     - 0.918 ps
      - 0
-     - 6.34%
+     - 5.57 mV
    * - ff, 1.08 V, 105 C
-     - 9.04 us
+     - 45.99 and 45.39 ps
+     - 0.749 ps
      - 0
-     - 10.46%
+     - 5.30 mV
    * - ff, 1.32 V, -40 C
-     - 6.48 us
+     - 43.06 and 42.31 ps
+     - 0.748 ps
      - 0
-     - 11.13%
+     - 5.53 mV
    * - sf, 1.2 V, 27 C
-     - 7.74 us
+     - 43.94 and 43.25 ps
+     - 0.699 ps
      - 0
-     - 8.23%
+     - 5.07 mV
    * - fs, 1.2 V, 27 C
-     - 7.81 us
+     - 49.62 and 48.78 ps
+     - 0.849 ps
      - 0
-     - 7.68%
+     - 8.04 mV
 
-The start-up at ss, 1.08 V and 105 C comes within 6% of half the wait, the
-closest of every corner and crossing run. unit_ratio misses at every
-crossing, as at the sign-off corners (design note 2.16).
+The second table gives the bias and the latch rows at the same crossings.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - unit_ratio (at most 5%)
+     - bias_startup (at most 10.24 us)
+     - history (at most 0.05 ps)
+     - latch tau
+     - sampler_bits (0)
+   * - ss, 1.08 V, 105 C
+     - 0.95%
+     - 9.44 us
+     - 0.025 ps
+     - 89.2 ps
+     - 0
+   * - ff, 1.08 V, 105 C
+     - 2.83%
+     - 8.37 us
+     - 0.018 ps
+     - 40.9 ps
+     - 0
+   * - ff, 1.32 V, -40 C
+     - 1.79%
+     - 7.11 us
+     - 0.006 ps
+     - 25.5 ps
+     - 0
+   * - sf, 1.2 V, 27 C
+     - 1.69%
+     - 8.28 us
+     - 0.011 ps
+     - 43.9 ps
+     - 0
+   * - fs, 1.2 V, 27 C
+     - 2.15%
+     - 8.02 us
+     - 0.021 ps
+     - 45.3 ps
+     - 0
+
+Every block works and meets its rows at every crossing. The start-up at
+ss, 1.08 V and 105 C comes within 8% of half the wait, the closest of every
+corner and crossing run, and the largest trim step, 0.918 ps, is also
+there.
 
 7.2 Search under mismatch
 -------------------------
 ``make search-mismatch`` runs the ``search`` bench at tt on the schematic
-under the kit's mismatch with seeds 17, 19, 3, 2, 4 and 24, through
-``benches/mismatch.py search``. The seeds are the three largest offsets of
-each sign in the mismatch-groups run. The whole-circuit deck holds more
-devices and draws them in another order, so its offsets differ from that run,
-but the converged codes still spread from 28 to 89, on both sides of
-mid-code. The table is from the run on the final netlists.
+under the kit's mismatch with seeds 26, 27, 1, 23, 14 and 20, through
+``benches/mismatch.py search``. ``make mismatch-offsets`` chose them from
+D at mid-code over seeds 1 to 30 on the final netlists (the deck of note
+2.13, schematic, sigma 8.22 ps): the three largest offsets of each sign,
++15.91, +12.73 and +12.32 ps and -15.58, -11.79 and -11.10 ps, the largest
+of the 30 among them. The whole-circuit deck holds more devices and draws
+them in another order, so its offsets differ from that run, but the
+converged codes still spread from 36 to 79, on both sides of mid-code.
 
 .. list-table::
    :header-rows: 1
@@ -871,37 +971,200 @@ mid-code. The table is from the run on the final netlists.
      - Swept peak
      - Residual
      - Stream faults
-   * - 17
-     - 61
-     - 61
+   * - 26
+     - 71
+     - 71
      - 0
      - 0
-   * - 19
-     - 28
-     - 27
+   * - 27
+     - 79
+     - 78
      - 1
      - 0
-   * - 3
-     - 88
-     - 89
+   * - 1
+     - 47
+     - 48
      - 1
      - 0
-   * - 2
-     - 81
-     - 82
-     - 1
-     - 0
-   * - 4
-     - 62
-     - 62
-     - 0
-     - 0
-   * - 24
+   * - 23
      - 72
-     - 73
+     - 72
+     - 0
+     - 0
+   * - 14
+     - 60
+     - 60
+     - 0
+     - 0
+   * - 20
+     - 36
+     - 37
      - 1
      - 0
 
 Every seed converges within one code of its swept peak and captures every
-stream bit. An earlier run at low priority beside CI stopped at the search
-bench's one-hour hang limit and was discarded.
+stream bit. The run took 2897 s of CPU time. The model rows do not apply
+under mismatch: the model's block decks draw their own mismatch, unlike the
+whole circuit, so model_code_delta reached 1 to 41 codes in these runs while
+the model's own searches from the added offsets ended within one code of
+their peak.
+
+8 Model, estimator, logic and flow
+==================================
+
+8.1 Model parameters from block decks
+-------------------------------------
+The ``search`` bench takes the model's parameters from block decks that it
+simulates itself at its corner, after the whole-circuit search and sweep.
+The trim path of the ``trim`` deck gives D at codes 0, 32, 64, 96 and 127,
+to which the bench fits d_mid + step x + cubic x^3, with x the code less 64.
+The latch deck, with a bisection of 8 steps in place of 12, gives the peak
+D, tau and t0, and the noise deck gives sigma. The strobe window comes from
+the stream cycles of the whole-circuit run, since the sweep's transients end
+before the strobe rises. The table gives the parameters of ``signoff sim``
+of the ``search`` bench at the three corners on the final netlists,
+extracted core. The fit missed its five points by at most 0.018 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d_mid
+     - step
+     - cubic
+     - d_peak
+     - tau
+     - t0
+     - window
+     - sigma
+     - drift
+   * - tt
+     - 0.402 ps
+     - 0.725 ps
+     - 5.9e-7 ps
+     - 0.078 ps
+     - 45.5 ps
+     - 0.175 ns
+     - 2.489 ns
+     - 2.09 ps
+     - 0.85 ps
+   * - ss_cold
+     - 0.420 ps
+     - 0.809 ps
+     - 1.7e-6 ps
+     - 0.077 ps
+     - 177.4 ps
+     - 0.560 ns
+     - 2.635 ns
+     - 2.08 ps
+     - 0.95 ps
+   * - ff_hot
+     - 0.378 ps
+     - 0.666 ps
+     - -1.1e-6 ps
+     - 0.038 ps
+     - 26.0 ps
+     - 0.103 ns
+     - 2.492 ns
+     - 2.06 ps
+     - 0.78 ps
+
+8.2 Noise fresh each bit and drift
+----------------------------------
+The noise deck's .noise integrates the starved stage's current noise over
+its ramp from 1 MHz. The bench splits the integral at 100 MHz, half the
+clock rate. The part above, with the kT/C noise of the node, changes from
+bit to bit and is the model's sigma. The part below changes little over
+many bits and is printed as model_drift_ps, a drift of the peak that the
+search does not follow after done. At tt the split gave 2.09 ps fresh and
+0.85 ps of drift, out of 2.28 ps in all, estimates from .noise in the runs
+of note 8.1. The latch's own noise near its trip is not estimated, so it is in
+neither part, and review finding R19 stays open for it in
+``signoff/pending``.
+
+8.3 Model against the transistors
+---------------------------------
+The table gives the model rows of the runs of note 8.1. The noiseless model
+converged on the code of the transistors at every corner and placed the
+peak on the swept peak, or one code beside it at ff_hot, where the step is
+smallest. The noisy searches from the added offsets ended within one code of
+their peak. Before the cuts of note 8.5 the same bench gave 2 codes at tt,
+at the limit, since the fresh sigma of about 2.1 ps is nearly three steps
+and the last decisions of the search are then close to a toss. The
+min-entropy, the worst of 100 runs, misses its stretch row at every corner
+for the same reason: a search that ends 2 codes from the peak leaves P(1)
+near 0.8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - model_code_delta
+     - model_peak_delta_codes
+     - model_worst_residual_codes
+     - model_min_entropy
+   * - tt
+     - 0
+     - 0
+     - 1
+     - 0.345 bit
+   * - ss_cold
+     - 0
+     - 0
+     - 1
+     - 0.291 bit
+   * - ff_hot
+     - 0
+     - 1
+     - 1
+     - 0.340 bit
+
+At tt the model's stream of 20000 bits at code 63 had P(1) = 0.419, and the
+estimator gave the same P(1) and a most-common-value min-entropy of
+0.761 bit, against 0.795 bit that the model computes at that code.
+
+8.4 Planted fault of the model rows
+-----------------------------------
+The fault ``latch_inputs_crossed`` crosses the latch inputs in
+``entropy_core``, a slip of the top-level wiring. The block decks of the
+model do not pass through ``entropy_core``, so the model keeps its code
+while every bit of the whole circuit is inverted and its search runs away
+from the peak. The fault is aimed at the row model_code, which the
+``search`` bench measures at every corner. On a patched copy at tt the
+transistor search converged on code 127 while the model stayed at 63, so
+model_code_delta was 64 and model_peak_delta_codes 59 (``signoff sim`` of
+the ``search`` bench).
+
+8.5 CPU time of the model stage
+-------------------------------
+At tt on a loaded machine the model stage added 142 s to the 422 s of the
+search and sweep: 34 s for the trim path, 97 s for the latch deck, 13 s for
+the noise deck and 8 s for the 106 model runs in Icarus. Since the planted
+fault reruns the ``search`` bench at every corner, the latch deck's
+bisection was cut from 12 to 8 steps, which still brackets the peak within
+0.08 ps, and the ``trim`` bench and the model's trim path now take D at the
+second rising edge. Copies of the trim deck at tt over codes 0, 1, 31, 32,
+63, 64, 65 and 127 gave steps within 0.003 ps of those at the third edge and
+D within 0.16 ps, in 37.6 s of CPU time against 49.4 s.
+
+8.6 Logic bench, reset test and flow
+------------------------------------
+The ``logic`` bench builds ``tb/logic_tb.sv`` and ``tb/reset_tb.sv`` in
+Icarus. The first runs ``trim_search`` around the model from reset at added
+offsets of -30 to +30 ps, noiseless and with noise, asserts reset twice in
+the middle of a search, holds the code for 120 cycles after done and checks
+the settling cycles and the step timing. The second counts unknown output
+bits from power-up through reset, the wait and the search. Both printed 0
+(``python3 tb/logic.py``). Copies of ``trim_search`` with one settle cycle,
+a majority of 7, an inverted tally, done one step early or not reset, or a
+code that moves after done each failed the bench, and copies with done or
+the code not reset, or with a synchronous reset, failed the reset test.
+
+The ``flow`` bench runs the stock OpenROAD flow on ``trim_search`` and
+times the final database once per corner with one Liberty loaded. The
+platform's routing tracks put Metal2 at 0.42 um against the cells' 0.48 um
+pin grid, and pin access and detailed routing then took 127 s. The flow
+now makes its own tracks at 0.48 um by 0.42 um, and one run took 68.5 s of
+wall time and 82.7 s of CPU time, with a worst setup slack of 2.765 ns, a
+worst hold slack of 0.182 ns at the fast corner and no route or antenna
+violation (``python3 flow/flow.py``).

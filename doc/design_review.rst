@@ -10,7 +10,9 @@ path was reviewed by hand and with the reviewer's own decks against the
 requirements and the changed plan alone, which added R21 to R28. The faster
 tail sources, the new restoring inverter and a trial reference at the tail
 level added R29 to R36, of which R30 to R34 came from a reviewer's decks
-against the requirements and the changed plan. The table below gives the
+against the requirements and the changed plan. The closing of the carry and
+unit-ratio rows, the model stage and its CPU time added R37 to R40, found in
+the runs named with them. The table below gives the
 case, its severity, the fix taken and the test or run that covers it. A row
 of the project's own configuration is named as ``BENCH.FIGURE``.
 
@@ -89,7 +91,9 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        end a whole step from the peak, where it falls to 0.25 bit.
      - degrades min_entropy and noise_sigma
      - Report the worst over peak positions across one step and over seeds.
-     - Waits for the real-number model, listed in ``signoff/pending``.
+     - Row min_entropy, the worst of 100 model runs (20 seeds at five peak
+       positions across one step) in the ``search`` bench at every corner
+       (design notes 8.3).
    * - R9
      - A strobe formed by inverting stage S falls about 30 ps after the latch
        inputs rise, so the StrongARM precharges while the latch decides and its
@@ -183,9 +187,12 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - The noise estimate integrates from 1 MHz, so it holds flicker noise
        that no search follows, and it leaves out the latch's own noise.
      - weakens noise_sigma and min_entropy
-     - Not fixed yet. The model's sigma is to be the part fresh each bit,
-       with the slow part reported as drift of the peak.
-     - Waits for the model, listed in ``signoff/pending``.
+     - The model's sigma is the starved stages' noise above 100 MHz with the
+       kT/C noise of the node, and the part below is printed as
+       model_drift_ps (design notes 8.2). The latch's own noise is not
+       estimated yet and stands in ``signoff/pending``.
+     - ``search`` bench at every corner, figures model_sigma_ps and
+       model_drift_ps, and row min_entropy.
    * - R20
      - The kit draws its absolute width spread once per instance, so a
        multi-finger DAC bit or tail gets 1/sqrt(ng) of its width spread.
@@ -317,3 +324,39 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - note
      - Comments corrected with the device changes.
      - Read against the netlists.
+   * - R37
+     - The carry steps under mismatch follow the DAC's own static steps,
+       and the binary 63 to 64 carry sets bit 6 against bits 0 to 5, a
+       spread of sqrt(127) units of 1.65%, so carry_step reached 1.13 ps
+       at ss_cold.
+     - major for carry_step
+     - A DAC of 15 segments met the row at 0.918 ps but cost about 70% of
+       the CPU time of every bench that holds the DAC, beyond the CI
+       budget, so it was not kept (design notes 2.24). The row stays unmet.
+     - Row carry_step, 30 seeds at tt and ss_cold.
+   * - R38
+     - The DAC diode took its current from the pull-up diode while the
+       sinks work at the tail level, and the tail units near the edge of
+       saturation carried 3% to 10% less than their share.
+     - major for unit_ratio
+     - The DAC is fed from four tail units held near the tail level by a
+       self-cascode gated by bias_n, with no loop, and the DAC diode has
+       44 units (design notes 2.23).
+     - Row unit_ratio at the three corners and the five crossings, and the
+       trim rows.
+   * - R39
+     - A planted fault of a model row reruns the ``search`` bench at every
+       corner, and the model stage adds block decks to each run, which
+       pushes CI past its CPU budget.
+     - degrades the CI budget
+     - The model's latch bisection has 8 steps, and the trim bench and the
+       model's trim path take D at the second edge (design notes 8.5).
+     - The CI run's closing times line (design notes 5.9).
+   * - R40
+     - With a fresh sigma of about three steps, the last decisions of the
+       noisy search are close to a toss, so the model's search ends up to
+       2 codes from the peak, at the limit of model_convergence.
+     - minor for model_convergence, degrades min_entropy
+     - None in the circuit: the search is fixed at 16 bits a step. A final
+       choice between the code and its neighbour is a later mode.
+     - Row model_convergence at every corner (design notes 8.3).

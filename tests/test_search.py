@@ -159,3 +159,19 @@ def test_swept_peak_in_both_orders():
     assert search.swept_peak(table) == 42
     with pytest.raises(measure.MeasureError):
         search.swept_peak({})
+
+
+# ------------------------------------------------------------------------------
+# Strobe window of the stream, for the model
+# ------------------------------------------------------------------------------
+
+def test_stream_window_from_the_later_input(tmp_path, short_search):
+    synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=3, cycles=9)
+    # inputs rise 0.4 ns and the strobe 2.78 ns after each edge
+    assert search.stream_window(tmp_path / "loop.txt", VDD) == pytest.approx(2.38e-9, abs=10e-12)
+
+
+def test_stream_window_needs_done(tmp_path, short_search):
+    synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=20, cycles=9)
+    with pytest.raises(measure.MeasureError):
+        search.stream_window(tmp_path / "loop.txt", VDD)

@@ -1,0 +1,165 @@
+// ============================================================================
+// entropy_model.sv
+// Real-number model of the entropy core
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module entropy_model (
+    input  logic clk,
+    input  logic code0,
+    input  logic code1,
+    input  logic code2,
+    input  logic code3,
+    input  logic code4,
+    input  logic code5,
+    input  logic code6,
+    output logic raw_bit,
+    output logic raw_bitb
+);
+
+    // ------------------------------------------------------------------------
+    // Parameters, tt defaults
+    // ------------------------------------------------------------------------
+
+    // Each one is overridden at time 0 by a plusarg of its own name.
+    real    d_mid_ps  = 0.435;    // trim bench, D at code 64
+    real    step_ps   = 0.760;    // trim bench, mean step
+    real    cubic_ps  = 0.0;      // trim bench, cubic term of D
+    real    d_peak_ps = 0.08;     // latch bench, d_peak_ps
+    real    sigma_ps  = 1.0;      // noise bench, fresh part, an estimate
+    real    offset_ps = 0.0;      // added peak offset, convergence tests
+    real    t0_ns     = 0.17;     // latch bench, regeneration fit
+    real    tau_ps    = 44.0;     // latch bench, regeneration fit
+    real    window_ns = 2.4;      // resolution bench, strobe_window_ns
+    integer seed      = 1;        // noise generator
+
+    initial begin
+        void'($value$plusargs("d_mid_ps=%f", d_mid_ps));
+        void'($value$plusargs("step_ps=%f", step_ps));
+        void'($value$plusargs("cubic_ps=%f", cubic_ps));
+        void'($value$plusargs("d_peak_ps=%f", d_peak_ps));
+        void'($value$plusargs("sigma_ps=%f", sigma_ps));
+        void'($value$plusargs("offset_ps=%f", offset_ps));
+        void'($value$plusargs("t0_ns=%f", t0_ns));
+        void'($value$plusargs("tau_ps=%f", tau_ps));
+        void'($value$plusargs("window_ns=%f", window_ns));
+        void'($value$plusargs("seed=%d", seed));
+    end
+
+    // ------------------------------------------------------------------------
+    // Equations
+    // ------------------------------------------------------------------------
+
+    localparam int  MID_CODE     = 64;
+    localparam int  NORMAL_STEPS = 1_000_000;
+
+    // Trim law
+    function automatic real delay_ps(input integer code);
+        real x;
+        x = code - MID_CODE;
+        return d_mid_ps + step_ps * x + cubic_ps * x ** 3 + offset_ps;
+    endfunction
+
+    // $dist_normal returns an integer, so it draws in steps of 1e-6 sigma.
+    function automatic real standard_normal();
+        return real'($dist_normal(seed, 0, NORMAL_STEPS)) / NORMAL_STEPS;
+    endfunction
+
+    function automatic real magnitude(input real value);
+        return (value < 0.0) ? -value : value;
+    endfunction
+
+    // Abramowitz and Stegun 26.2.17, absolute error below 7.5e-8
+    function automatic real normal_cdf(input real z);
+        real t;
+        real density;
+        real tail;
+        t       = 1.0 / (1.0 + 0.2316419 * magnitude(z));
+        density = 0.398942280401432678 * $exp(-0.5 * z * z);
+        tail    = density * t * (0.319381530 + t * (-0.356563782 + t * (1.781477937
+                  + t * (-1.821255978 + t * 1.330274429))));
+        return (z < 0.0) ? tail : 1.0 - tail;
+    endfunction
+
+    function automatic real p_one(input integer code);
+        real margin;
+        margin = delay_ps(code) - d_peak_ps;
+        if (sigma_ps <= 0.0)
+            return (margin > 0.0) ? 1.0 : 0.0;
+        return normal_cdf(margin / sigma_ps);
+    endfunction
+
+    function automatic real min_entropy(input real p1);
+        real most;
+        most = (p1 > 0.5) ? p1 : 1.0 - p1;
+        return -$ln(most) / $ln(2.0);
+    endfunction
+
+    // Code whose D lies nearest d_peak_ps, the lower one on a tie
+    function automatic integer peak_code();
+        integer code;
+        integer best;
+        real    distance;
+        real    nearest;
+        best    = 0;
+        nearest = magnitude(delay_ps(0) - d_peak_ps);
+        for (code = 1; code < 128; code++) begin
+            distance = magnitude(delay_ps(code) - d_peak_ps);
+            if (distance < nearest) begin
+                nearest = distance;
+                best    = code;
+            end
+        end
+        return best;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Latch decision on the rising edge
+    // ------------------------------------------------------------------------
+
+    logic [6:0] edge_code;
+    logic       decision;
+    real        d_ps;
+    real        n_ps;
+    real        margin_ps;
+    real        t_res_ns;
+    logic       resolved;
+    integer     misses = 0;
+
+    // The code is read before trim_search's non-blocking update of this edge.
+    always @(posedge clk) begin
+        edge_code = {code6, code5, code4, code3, code2, code1, code0};
+        if (^edge_code === 1'bx) begin
+            decision = 1'bx;
+        end else begin
+            d_ps      = delay_ps(edge_code);
+            n_ps      = sigma_ps * standard_normal();
+            margin_ps = d_ps - d_peak_ps + n_ps;
+            resolved  = (margin_ps != 0.0);
+            if (resolved) begin
+                t_res_ns = t0_ns - (tau_ps / 1000.0) * $ln(magnitude(margin_ps));
+                resolved = (t_res_ns <= window_ns);
+            end
+            if (resolved)
+                decision = (margin_ps > 0.0);
+            else
+                misses = misses + 1;
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Slave output on the falling edge
+    // ------------------------------------------------------------------------
+
+    // raw_code is the code of the rising edge that raw_bit answers, also
+    // when that capture missed and raw_bit kept its value.
+    logic [6:0] raw_code;
+
+    always @(negedge clk) begin
+        raw_bit  <= decision;
+        raw_bitb <= ~decision;
+        raw_code <= edge_code;
+    end
+
+endmodule

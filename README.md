@@ -26,16 +26,18 @@ has settled after reset. The design works from 1.08 to 1.32 V and from -40 to
 | toggle_splitter | `ip/toggle_splitter.spice` | three matched non-inverting chains from the clock |
 | delay_pair | `ip/delay_pair.spice` | current-steered starved stages A, B and the strobe replica S, with a shared rest rail; strobe = NOR(S, edge_s); drawn by `layout/delay_pair.py` |
 | trim_dac | `ip/trim_dac.spice` | seven binary NMOS sinks steered into tail_a or tail_b |
-| bias_mirror | `ip/bias_mirror.spice` | bias_n, bias_dac and bias_p from the reference current |
+| bias_mirror | `ip/bias_mirror.spice` | bias_n, bias_dac and bias_p from the reference current, the DAC fed from tail units at the tail level |
 | nand_latch | `ip/nand_latch.spice` | NAND SR latch, AA wiring; drawn by `layout/nand_latch.py` |
 | strongarm_ff | `ip/strongarm_ff.spice` | StrongARM sense amplifier with a NAND SR slave |
 | entropy_core | `ip/entropy_core.spice` | top level with estimated wire loads |
 | trim_search | `rtl/trim_search.sv` | seven-step binary search of the trim code |
+| entropy_model | `model/entropy_model.sv` | real-number model of the core, with `model/model_search.sv` around it |
+| estimator | `estimator/` | bias, most-common-value min-entropy and probit width of raw-bit files |
 
-The pins below set the start-up. bias_dac is fed by a single 1 uA branch and
-settles within 1% 8.95 us after iref at ff_hot, the slowest corner (schematic
-at commit ca23757, `signoff sim` of the `startup` bench), so trim_search waits
-before its first step.
+The pins below set the start-up. The bias settles within 1% 9.44 us after
+iref at the slowest crossing (ss, 1.08 V, 105 C; `make crossings`, design
+notes 7.1), so trim_search waits 20.48 us before its first step. The
+datasheet, `doc/datasheet.rst`, gives every pin.
 
 | Pin | Requirement |
 |---|---|
