@@ -12,6 +12,7 @@ import math
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -207,35 +208,44 @@ def read_estimator(text):
 # ------------------------------------------------------------------------------
 
 def block_parameters(run_ngspice, header, netlist, folder, temperature_c):
-    """Model parameters from the trim path, the latch and the noise deck."""
+    """Model parameters from the trim path, the latch and the noise deck.
+
+    The three decks run side by side, one ngspice thread each, so that the
+    stage can overlap the whole-circuit run.
+    """
     folder = Path(folder).resolve()
-    trim = folder / "model_trim.sp"
-    trim.write_text(block_deck("trim", header, netlist, trim_control(MODEL_CODES)))
-    run_ngspice(trim, folder / "model_trim.log")
-    printed = measure.read_figures(folder / "model_trim.log")
+    decks = {
+        "trim":  (folder, block_deck("trim", header, netlist, trim_control(MODEL_CODES))),
+        "latch": (folder / "model_latch", latch_deck(header, netlist)),
+        "noise": (folder / "model_noise", block_deck("noise", header, netlist)),
+    }
+
+    def simulate(name):
+        place, text = decks[name]
+        place.mkdir(exist_ok=True)
+        deck = place / f"model_{name}.sp"
+        deck.write_text(text)
+        run_ngspice(deck, place / f"model_{name}.log")
+        return place / f"model_{name}.log"
+
+    with ThreadPoolExecutor(len(decks)) as pool:
+        logs = dict(zip(decks, pool.map(simulate, decks)))
+
+    printed = measure.read_figures(logs["trim"])
     try:
         d_values = [printed[f"model_d_{code}"] for code in MODEL_CODES]
     except KeyError as error:
         raise measure.MeasureError(f"the trim deck printed no D for code {error}") from error
     d_mid, step, cubic, misfit = trim_law(MODEL_CODES, d_values)
 
-    latch_folder = folder / "model_latch"
-    latch_folder.mkdir(exist_ok=True)
-    latch = latch_folder / "latch.sp"
-    latch.write_text(latch_deck(header, netlist))
-    run_ngspice(latch, latch_folder / "latch.log")
-    latch_figures = measure.read_figures(latch_folder / "latch.log")
+    latch_figures = measure.read_figures(logs["latch"])
     for name in ("d_peak_ps", "tau_ps", "t0_ns", "unbracketed"):
         if name not in latch_figures:
             raise measure.MeasureError(f"the latch deck printed no {name}")
     if latch_figures["unbracketed"] != 0:
         raise measure.MeasureError("the latch deck did not bracket its peak")
 
-    noise_folder = folder / "model_noise"
-    noise_folder.mkdir(exist_ok=True)
-    noise = noise_folder / "noise.sp"
-    noise.write_text(block_deck("noise", header, netlist))
-    run_ngspice(noise, noise_folder / "noise.log")
+    noise_folder = decks["noise"][0]
     ramp = measure.read_figures(noise_folder / "ramp.txt")
     spectrum = measure.read_wrdata(noise_folder / "spectrum.txt", ["onoise_spectrum"])
     for name in ("ramp_s", "slew_v_per_s", "i_tail_a"):

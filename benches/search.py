@@ -19,6 +19,7 @@ import math
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -314,30 +315,34 @@ def main():
         print(f"search: iverilog failed on {RTL}: {build.stderr.strip()}", file=sys.stderr)
         return 2
 
-    try:
-        loop = folder / "loop.sp"
-        loop.write_text(loop_deck(header, netlist))
-        run_ngspice(loop, folder / "loop.log")
-        result = loop_figures(folder / "loop.txt", vdd, STOP)
+    # The model's block decks run beside the whole-circuit run.
+    with ThreadPoolExecutor(1) as pool:
+        blocks = pool.submit(model_run.block_parameters, run_ngspice, header, netlist, folder,
+                             temperature)
+        try:
+            loop = folder / "loop.sp"
+            loop.write_text(loop_deck(header, netlist))
+            run_ngspice(loop, folder / "loop.log")
+            result = loop_figures(folder / "loop.txt", vdd, STOP)
 
-        if result["done"]:
-            center = result["code"]
-        else:
-            center = 64
-        codes = [code for code in range(center - SWEEP_HALF, center + SWEEP_HALF + 1)
-                 if 0 <= code <= 127]
-        sweep = folder / "sweep.sp"
-        sweep.write_text(sweep_deck(header, netlist, codes))
-        run_ngspice(sweep, folder / "sweep.log")
-        table = sweep_figures(folder, codes, vdd)
-        peak = swept_peak(table)
+            if result["done"]:
+                center = result["code"]
+            else:
+                center = 64
+            codes = [code for code in range(center - SWEEP_HALF, center + SWEEP_HALF + 1)
+                     if 0 <= code <= 127]
+            sweep = folder / "sweep.sp"
+            sweep.write_text(sweep_deck(header, netlist, codes))
+            run_ngspice(sweep, folder / "sweep.log")
+            table = sweep_figures(folder, codes, vdd)
+            peak = swept_peak(table)
 
-        window = stream_window(folder / "loop.txt", vdd)
-        parameters = model_run.block_parameters(run_ngspice, header, netlist, folder, temperature)
-        model = model_run.model_stage(parameters, window * 1e9, folder)
-    except measure.MeasureError as error:
-        print(f"search: {error}", file=sys.stderr)
-        return 1
+            window = stream_window(folder / "loop.txt", vdd)
+            parameters = blocks.result()
+            model = model_run.model_stage(parameters, window * 1e9, folder)
+        except measure.MeasureError as error:
+            print(f"search: {error}", file=sys.stderr)
+            return 1
 
     for code in codes:
         t_res = table[code]["t_res"]

@@ -98,11 +98,10 @@ at 1.2 V and 27 C, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V,
 4 Results
 =========
 
-The table gives the figures of the locked rows. The transistor figures come
-from ``signoff sim`` runs of each bench at the three corners on the final
-netlists, with nand_latch and delay_pair simulated from their extracted
-layouts and the other blocks from their schematics with estimated wire
-loads. The model figures come from the real-number model, whose parameters
+The table gives the figures of the locked rows from the CI run of
+``signoff run signoff/entropy.toml`` at commit 206799b, with nand_latch and
+delay_pair simulated from their extracted layouts and the other blocks from
+their schematics with estimated wire loads. The model figures come from the real-number model, whose parameters
 the ``search`` bench takes from block decks at the same corner. The worst
 corner is given where a row holds at every corner.
 
@@ -116,12 +115,12 @@ corner is given where a row holds at every corner.
      - Source
    * - trim_reach_low
      - at least 40 ps
-     - 42.30 ps
+     - 42.36 ps
      - ff_hot
      - extracted core, ``trim``
    * - trim_reach_high
      - at least 40 ps
-     - 41.61 ps
+     - 41.67 ps
      - ff_hot
      - extracted core, ``trim``
    * - trim_monotonic
@@ -131,14 +130,14 @@ corner is given where a row holds at every corner.
      - extracted core, ``trim``
    * - trim_step
      - at most 1.0 ps
-     - 0.834 ps
+     - 0.838 ps
      - ss_cold
      - extracted core, ``trim``
    * - peak_offset
      - sigma at most 10 ps
-     - 7.67 ps
+     - 7.02 ps
      - tt, 30 seeds
-     - extracted core, ``resolution``, CI run at commit 2c32b19
+     - extracted core, ``resolution``
    * - search_residual
      - at most 2 codes
      - 1
@@ -182,8 +181,7 @@ corner is given where a row holds at every corner.
 
 The rows of peak_near_zero, resolution_one_step, power, the logic and the
 flow, and the rows of the project's own, are given with their runs in the
-README and in the design notes. The figures of the last CI run stand in the
-README.
+README, from the same run.
 
 5 Curves
 ========

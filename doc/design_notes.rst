@@ -798,6 +798,27 @@ peak_offset 7.67 ps over its 30 seeds, against 9.94 ps in the scratch run of
 note 2.22 before stage S's inverters went back to minimum sizes, which shows
 again how much a 30-seed figure depends on its draws (note 2.20).
 
+5.9 CI time with the model, logic and flow
+------------------------------------------
+The run of ``.ci/run`` on a clean clone at commit 206799b, alone on the
+machine's 8 cores, took 2264 s (37.7 minutes) of wall time and 175.5
+CPU-minutes (174.3 user and 1.2 system), as printed by its own closing
+``times`` line, against 30 minutes and 150 CPU-minutes. Both are missed. From
+the time stamps of its run folders, which stand for the CPU time of each
+single-threaded run, the ``trim`` bench took 37 minutes over its three
+corners, the ``carry`` bench 45 minutes for its 63 runs, the ``resolution``
+bench 23 minutes for its 33 runs, the ``search`` bench 25 minutes over its
+three corners and the planted fault ``latch_inputs_crossed`` another 26
+minutes, since it reruns the ``search`` bench at every corner. The faults
+check ran after the specification check and ran two of the fault's three
+``search`` runs side by side, which added 18 minutes of wall time. Solver
+options gave nothing: trtol 14 in place of 7 and the trapezoidal method
+changed the CPU time of a ``carry`` deck by less than 7%. The model's block
+decks now run beside the whole-circuit run, which shortens each ``search``
+run by about 2 minutes of wall time but saves no CPU time. On a 2-core
+machine the run takes about 90 minutes, within CI's 120-minute limit, and
+the miss stands in ``signoff/pending``.
+
 6 Layout
 ========
 

@@ -349,8 +349,10 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        corner, and the model stage adds block decks to each run, which
        pushes CI past its CPU budget.
      - degrades the CI budget
-     - The model's latch bisection has 8 steps, and the trim bench and the
-       model's trim path take D at the second edge (design notes 8.5).
+     - The model's latch bisection has 8 steps, the trim bench and the
+       model's trim path take D at the second edge (design notes 8.5), and
+       the block decks run beside the whole-circuit run. CI still took
+       175.5 CPU-minutes, which stands in ``signoff/pending``.
      - The CI run's closing times line (design notes 5.9).
    * - R40
      - With a fresh sigma of about three steps, the last decisions of the

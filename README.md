@@ -48,68 +48,85 @@ datasheet, `doc/datasheet.rst`, gives every pin.
 ## 2 Results
 
 The table below gives the figures of the CI run of `signoff run
-signoff/entropy.toml` on a clean clone at commit 2c32b19, with nand_latch and
+signoff/entropy.toml` on a clean clone at commit 206799b, with nand_latch and
 delay_pair simulated from their extracted layouts and the other blocks from
 their schematics with estimated wire loads, at tt (1.2 V, 27 C), ss_cold (ss,
-1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). No figure comes from the model,
-which is not built. The worst corner is given where a row holds at every
-corner.
+1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The model rows compare the
+real-number model, whose parameters the `search` bench takes from block
+decks at the same corner, with the transistors. The worst corner is given
+where a row holds at every corner. The datasheet, `doc/datasheet.rst`, gives
+the pins, the curves and the model's equations.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| trim_reach_low | at least 40 ps | 44.61 ps | ff_hot | met |
-| trim_reach_high | at least 40 ps | 43.87 ps | ff_hot | met |
+| trim_reach_low | at least 40 ps | 42.36 ps | ff_hot | met |
+| trim_reach_high | at least 40 ps | 41.67 ps | ff_hot | met |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.876 ps | ss_cold | met |
-| peak_offset | sigma at most 10 ps | 7.67 ps | tt, 30 seeds | met at attempt 3 |
+| trim_step | at most 1.0 ps | 0.838 ps | ss_cold | met |
+| peak_offset | sigma at most 10 ps | 7.02 ps | tt, 30 seeds | met |
 | peak_near_zero | at most 1.0 ps | 0.099 ps | ss_cold | met |
-| resolution_one_step | at most 2.0 ns | 0.836 ns | ss_cold | met |
+| resolution_one_step | at most 2.0 ns | 0.846 ns | ss_cold | met |
 | search_residual | at most 2 codes | 1 | all corners | met |
 | function_typical | at least 200 Mb/s | 200 Mb/s | tt | met |
 | function_corners | 0 missed bits | 0 | all corners | met |
-| power | at most 250 uW | 246.8 uW | tt | met |
-| noise_sigma (stretch) | at least 0.5 ps | 2.21 ps, an estimate from .noise | ff_hot | met |
-| model_code, model_peak, model_convergence, min_entropy | | not measured | | model not built, pending |
-| logic_bench, logic_reset, flow rows | | not measured | | not built, pending |
+| power | at most 250 uW | 248.2 uW | tt | met |
+| model_code | at most 1 code | 0 | all corners, model | met |
+| model_peak | at most 1 code | 1 | ff_hot, model | met |
+| model_convergence | at most 2 codes | 1 | all corners, model | met |
+| logic_bench | 0 failures | 0 | Icarus | met |
+| logic_reset | 0 unknown bits | 0 | Icarus | met |
+| flow_setup | at least 0 ns | 2.765 ns | slow and fast Liberty | met |
+| flow_hold | at least 0 ns | 0.182 ns | slow and fast Liberty | met |
+| flow_violations | 0 | 0 | one route | met |
+| noise_sigma (stretch) | at least 0.5 ps | 2.22 ps, an estimate from .noise | ff_hot | met |
+| min_entropy (stretch) | at least 0.5 bit | 0.29 bit, model | ss_cold | missed, gates nothing |
 
 The project's own rows, from the same run, hold the design review's cases.
 The rows named with mismatch run the 30 fixed seeds of the sampled rows.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tail_swing | at most 50 mV | 7.2 mV | ff_hot | met |
-| strobe_window | at least 2.1 ns | 2.467 ns | tt | met |
-| strobe_lead | at least 0.1 ns | 0.786 ns | ss_cold | met |
-| precharge_lead | at least 0.15 ns | 0.601 ns | ff_hot | met |
-| strobe_window_mismatch | at least 2.1 ns | 2.435 ns | tt, 30 seeds | met |
-| strobe_lead_mismatch | at least 0.1 ns | 0.747 ns | tt, 30 seeds | met |
-| precharge_lead_mismatch | at least 0.15 ns | 0.643 ns | tt, 30 seeds | met |
-| code_settling | at most 0.1 ps | 0.034 ps | ss_cold | met |
+| tail_swing | at most 50 mV | 6.9 mV | ff_hot | met |
+| strobe_window | at least 2.1 ns | 2.462 ns | tt | met |
+| strobe_lead | at least 0.1 ns | 0.781 ns | ss_cold | met |
+| precharge_lead | at least 0.15 ns | 0.603 ns | ff_hot | met |
+| strobe_window_mismatch | at least 2.1 ns | 2.439 ns | tt, 30 seeds | met |
+| strobe_lead_mismatch | at least 0.1 ns | 0.734 ns | tt, 30 seeds | met |
+| precharge_lead_mismatch | at least 0.15 ns | 0.647 ns | tt, 30 seeds | met |
+| code_settling | at most 0.1 ps | 0.032 ps | ss_cold | met |
 | history | at most 0.05 ps | 0.022 ps | ss_cold, without mismatch | met |
-| bit_setup | at most 4.0 ns | 3.977 ns | ss_cold | met |
-| bias_startup | at most 10.24 us | 7.68 us | ff_hot | met |
+| bit_setup | at most 4.0 ns | 3.973 ns | ss_cold | met |
+| bias_startup | at most 10.24 us | 8.32 us | ff_hot | met |
 | sampler_bits | 0 wrong | 0 | all corners | met |
-| unit_ratio | at most 5% | 14.6% | ff_hot | unmet, attempt 2 of 3, pending |
+| unit_ratio | at most 5% | 2.61% | ss_cold | met |
 | carry_monotonic_nominal | 0 reversals | 0 | all corners | met |
-| carry_step | at most 1.0 ps | 1.163 ps | 30 seeds | unmet, pending |
+| carry_step | at most 1.0 ps | 1.130 ps | ss_cold, 30 seeds | unmet, attempt 1 of 3, pending |
 | carry_monotonic | 0 reversals | 0 | tt and ss_cold, 30 seeds | met |
 
-The drawn blocks pass their own configurations with DRC clean and LVS
-matched: nand_latch is 37.9 um2 and delay_pair 5310 um2 (`signoff run
-signoff/nand_latch.toml` and `signoff/delay_pair.toml` on this version).
-Their plots are written by `layout/plot.py`.
+All four planted faults are caught: the bit-5 sink at half weight by
+carry_monotonic_nominal, the latch inputs crossed at the top level by
+model_code, a substrate tie moved away in the latch layout, and a tie that
+clears the bit in `trim_search`. The drawn blocks pass their own
+configurations with DRC clean and LVS matched: nand_latch is 37.9 um2 and
+delay_pair 5310 um2. The run took 37.7 minutes of wall time and 175.5
+CPU-minutes on 8 cores, over the aims of 30 minutes and 150 CPU-minutes
+(design notes 5.9, `signoff/pending`).
 
 ![NAND latch layout](doc/layout_nand_latch.png)
 
 ![Delay pair layout](doc/layout_delay_pair.png)
 
-The plots below come from `signoff sim` runs of the `search` bench at the
-three corners on the schematic of the first cut (commit ee4e422) and are
-written by `doc/plots.py`. They are not yet redrawn for this version.
+The curves below are written by `doc/plots.py` from `signoff sim` runs of
+the `search` bench at the three corners on the final netlists. The
+resolution time comes from a sweep of the latch alone over decades of D.
 
 ![Resolution time against D](doc/resolution_curve.png)
 
+![D against code](doc/trim_law.png)
+
 ![Search and one cycle after it, tt](doc/search_tt.png)
+
+![P(1) against D, model](doc/p1_model.png)
 
 ## 3 Use
 
@@ -121,14 +138,19 @@ kind:
 
 `.ci/run` installs the packages it uses and calls `make test`. `make` judges
 the run by the search bench's own figures (converged_code, residual_codes,
-stream_faults, raw_rate_mbps) against the limits of its rows, since `signoff
-sim` exits 1 while the model rows have no figure.
+stream_faults, raw_rate_mbps) against the limits of their rows, since
+`signoff sim` exits 1 when any row of the bench misses, a model row too.
+`make logic` runs the logic bench and the reset test, and `make flow` the
+OpenROAD flow on `trim_search`. `python3 -m estimator FILE` reports the bias
+and min-entropy of a raw-bit file.
 
 The project needs these tools, installed on its machines: `signoff` (the
 project's sign-off command), ngspice 45 with XSPICE and its Icarus
-co-simulation (`ivlng`), Icarus Verilog 13, the IHP SG13G2 kit under
-`$PDK_ROOT`, KLayout's Python module `klayout` for the drawing scripts, and
-Python 3 with numpy and pytest. Only a last line of
+co-simulation (`ivlng`), Icarus Verilog 13, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, Yosys, the IHP SG13G2 kit under
+`$PDK_ROOT`, KLayout and its Python module `klayout` for the drawing scripts,
+and Python 3 with numpy and pytest. `doc/plots.py` also needs matplotlib,
+which CI does not install since it draws no plot. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. Open items stand in
 `signoff/pending`, which CI prints, and the verdict stays `SIGNOFF OPEN` while
 any of them fails.
@@ -138,14 +160,19 @@ any of them fails.
 | Folder | Content |
 |---|---|
 | `ip/` | one subcircuit a file, and `entropy_core.spice` |
-| `rtl/`, `tb/` | `trim_search.sv`, its Icarus build and testbench |
-| `benches/` | ngspice decks, the search command bench and the measurement code |
+| `rtl/` | `trim_search.sv` and its Icarus build |
+| `model/` | `entropy_model.sv`, the real-number model of the core, `model_loop.sv` and `model_search.sv` around it |
+| `tb/` | Icarus testbenches of `trim_search`, the logic bench, the reset test and `logic.py`, which runs the last two |
+| `estimator/` | numpy estimator of bias, min-entropy and Gaussian width of raw-bit files |
+| `benches/` | ngspice decks, the search command bench, the model stage and the measurement code |
+| `flow/` | OpenROAD flow settings and the script that times and checks `trim_search` |
 | `layout/` | KLayout scripts of the drawn blocks, their own rule measurement and the layout plot |
 | `signoff/` | configurations (`entropy.toml`, `nand_latch.toml`, `delay_pair.toml`), the copied limits file and `pending` |
 | `tests/` | pytest tests with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review, design notes and plots |
+| `doc/` | datasheet, design review, design notes and plots |
 
 Runs outside CI are make targets: `make mismatch-groups` (D at mid-code by
-device group), `make search-mismatch` (the search under six fixed seeds),
-`make crossings` (the benches at the crossings of the ranges) and `make hold`.
+device group), `make mismatch-offsets` (the seeds of the search under
+mismatch), `make search-mismatch` (the search under six fixed seeds), `make
+crossings` (the benches at the crossings of the ranges) and `make hold`.
 Their results are in the design notes.
