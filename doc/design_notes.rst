@@ -815,9 +815,13 @@ check ran after the specification check and ran two of the fault's three
 options gave nothing: trtol 14 in place of 7 and the trapezoidal method
 changed the CPU time of a ``carry`` deck by less than 7%. The model's block
 decks now run beside the whole-circuit run, which shortens each ``search``
-run by about 2 minutes of wall time but saves no CPU time. On a 2-core
-machine the run takes about 90 minutes, within CI's 120-minute limit, and
-the miss stands in ``signoff/pending``.
+run by about 2 minutes of wall time but saves no CPU time. The CI run at
+commit d4883c8, with that change, took 2044 s (34.1 minutes) of wall time and
+183.6 CPU-minutes (182.4 user and 1.2 system), and its faults check took
+789 s against 1068 s. The CPU time rose by 8 CPU-minutes, since more runs
+then share the machine at once. On a 2-core machine the run would take about
+95 minutes, an estimate within CI's 120-minute limit, and the miss stands in
+``signoff/pending``.
 
 6 Layout
 ========

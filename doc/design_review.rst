@@ -352,7 +352,8 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - The model's latch bisection has 8 steps, the trim bench and the
        model's trim path take D at the second edge (design notes 8.5), and
        the block decks run beside the whole-circuit run. CI still took
-       175.5 CPU-minutes, which stands in ``signoff/pending``.
+       183.6 CPU-minutes at commit d4883c8, which stands in
+       ``signoff/pending``.
      - The CI run's closing times line (design notes 5.9).
    * - R40
      - With a fresh sigma of about three steps, the last decisions of the
