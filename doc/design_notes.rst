@@ -648,6 +648,20 @@ failed to converge, so 1 Gohm now ties that gate to VDD. The waveforms of the
 CI deck at ss_cold show iref peaking at 0.55 V and the code-127 DAC current
 settling 7.3 us after the step.
 
+4.10 Search under mismatch after the model stage
+------------------------------------------------
+The first run of ``make search-mismatch`` after the model stage was added
+failed every seed at once, because ``benches/mismatch.py`` set no
+SIGNOFF_TEMP, which the ``search`` bench now needs for the noise split, and
+it wrote the ``.spiceinit`` only into each seed's folder, so the model's
+latch and noise decks, which run in folders of their own, would not have
+loaded the PSP models. The harness now sets SIGNOFF_TEMP and points HOME at
+the seed's folder, where ngspice also looks for ``.spiceinit``, and the
+rerun of note 7.2 passed. A first whole-circuit run of the model stage also
+stopped, since the strobe window was taken from the sweep, whose
+transients end before the strobe rises. It is now taken from the stream
+cycles of the whole-circuit run (note 8.1).
+
 5 Review runs
 =============
 
@@ -1162,7 +1176,7 @@ the ``search`` bench).
 
 8.5 CPU time of the model stage
 -------------------------------
-At tt on a loaded machine the model stage added 142 s to the 422 s of the
+At tt on a loaded machine the model stage added 152 s to the 422 s of the
 search and sweep: 34 s for the trim path, 97 s for the latch deck, 13 s for
 the noise deck and 8 s for the 106 model runs in Icarus. Since the planted
 fault reruns the ``search`` bench at every corner, the latch deck's
