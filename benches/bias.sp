@@ -70,8 +70,8 @@ echo "dac_full_ua = $&dac_full_ua"
 echo "i0_ua = $&i0_ua"
 echo "tail_mv = $&tail_mv"
 echo "unit_ratio = $&unit_ratio"
-* design ratio: tail unit at iref/20, DAC unit at (4 x iref/20) x 5/8 / 44
-let unit_ratio_error_pct = abs(unit_ratio / (20 / 352) - 1) * 100
+* design ratio: tail unit at iref/20, DAC unit at (4 x iref/20) x 5/8 / 42
+let unit_ratio_error_pct = abs(unit_ratio / (20 / 336) - 1) * 100
 echo "unit_ratio_error_pct = $&unit_ratio_error_pct"
 .endc
 

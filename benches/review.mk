@@ -9,7 +9,7 @@ CROSSING_BENCHES := trim bias startup latch strongarm
 # each sign, in the order of benches/mismatch.py spread_order.
 SEARCH_SEEDS     ?= 26,27,1,23,14,20
 
-.PHONY: mismatch-groups mismatch-offsets search-mismatch crossings
+.PHONY: mismatch-groups mismatch-offsets search-mismatch crossings power-split trim-settle
 
 mismatch-groups:
 	$(PYTHON) benches/mismatch.py groups --seeds 30
@@ -25,3 +25,14 @@ crossings: $(addprefix crossing-,$(CROSSINGS))
 
 crossing-%: rtl layout
 	$(SIGNOFF) sim benches/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 --out build/crossings/$*
+
+# Core supply power by block at tt on the toggling stream of the power bench,
+# one supply pin a block (benches/power_split.sp). Its table is in the design
+# notes.
+power-split: layout
+	$(SIGNOFF) sim benches/power_split.toml power_split --corner tt --out build/power_split
+
+# D at every rise after three trim code steps at tt, outside CI
+# (benches/trim_settle.sp); the design notes quote it for the trim bench.
+trim-settle: layout
+	$(SIGNOFF) sim benches/trim_settle.toml trim_settle --corner tt --out build/trim_settle

@@ -13,8 +13,8 @@ XMref   bias_n   bias_n   vss      vss sg13_lv_nmos w=6u   l=9u   ng=5   $ 20 ta
 * ------------------------------------------------------------------------------
 * Pull-up bias
 * ------------------------------------------------------------------------------
-XMfeed  bias_p   bias_n   vss      vss sg13_lv_nmos w=6u   l=9u   ng=5   $ 20 tail units, 8 uA into the PMOS diode
-XMpd    bias_p   bias_p   vdd      vdd sg13_lv_pmos w=8u   l=4u   ng=16  $ 16 long fingers at 0.5 uA, Vsg high enough for a short pull-up
+XMfeed  bias_p   bias_n   vss      vss sg13_lv_nmos w=1.2u l=9u   ng=1   $ 4 tail units, 1.6 uA: the pull-ups only need a voltage
+XMpd    bias_p   bias_p   vdd      vdd sg13_lv_pmos w=8u   l=20u  ng=16  $ W/L a fifth of before at a fifth of the current: near the same Vsg, 5x the gate area holds bias_p against kickback
 
 * ------------------------------------------------------------------------------
 * DAC feed
@@ -31,9 +31,9 @@ XMpf    bias_dac dac_feed vdd      vdd sg13_lv_pmos w=2.5u l=4u   ng=5   $ 5 of 
 * ------------------------------------------------------------------------------
 * DAC diode
 * ------------------------------------------------------------------------------
-* The diode is 44 DAC units, each two parallel stacks of two 0.5 um by 15 um
-* devices, so the unit carries 1 uA / 44 = 23 nA.
-XMdd1   bias_dac bias_dac dac_s1   vss sg13_lv_nmos w=44u  l=15u  ng=88  $ 44 units share 1 uA, balances the ss_cold step against the ff_hot reach
-XMdd2   dac_s1   bias_dac vss      vss sg13_lv_nmos w=44u  l=15u  ng=88  $ stack device 2
+* The diode is 42 DAC units, each two parallel stacks of two 0.5 um by 15 um
+* devices, so the unit carries 1 uA / 42 = 24 nA.
+XMdd1   bias_dac bias_dac dac_s1   vss sg13_lv_nmos w=42u  l=15u  ng=84  $ 42 units share 1 uA: settled ff_hot reach 41 ps against a 0.92 ps ss_cold step
+XMdd2   dac_s1   bias_dac vss      vss sg13_lv_nmos w=42u  l=15u  ng=84  $ stack device 2
 
 .ends bias_mirror
