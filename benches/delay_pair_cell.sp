@@ -9,6 +9,7 @@ delay_pair_cell: delay pair between its own drivers and loads, code 64
 .include ip/nand_latch.spice
 .include ip/strongarm_ff.spice
 .include benches/lib/code_drive.spice
+.include benches/lib/clock_drive.spice
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -20,9 +21,7 @@ delay_pair_cell: delay pair between its own drivers and loads, code 64
 * Supplies, clock and bias current
 * ------------------------------------------------------------------------------
 Vdd    vdd    0      {vdd}
-Vclk   clk_g  0      pulse(0 {vdd} 0.5n 50p 50p {period/2-50p} {period})
-Rclk   clk_g  clk_r  100
-Xclk   clk    clk_r  vdd 0 sg13g2_buf_2
+Xclk   clk    0      clock_drive first=0.5n duty_first={clk_duty_high} duty_second={clk_duty_low}
 Iref   vdd    iref   8u
 Rref   vdd    iref   10meg
 

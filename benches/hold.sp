@@ -3,6 +3,8 @@ hold: delay difference two cycles after a code change
 * hold.sp    DAC settling two cycles after a code change
 * ==============================================================================
 
+.include benches/lib/clock_drive.spice
+
 * ------------------------------------------------------------------------------
 * Parameters
 * ------------------------------------------------------------------------------
@@ -16,9 +18,7 @@ hold: delay difference two cycles after a code change
 * Supplies, clock and bias current
 * ------------------------------------------------------------------------------
 Vdd    vdd    0      {vdd}
-Vclk   clk_g  0      pulse(0 {vdd} 0.5n 50p 50p {period/2-50p} {period})
-Rclk   clk_g  clk_r  100
-Xclk   clk    clk_r  vdd 0 sg13g2_buf_2
+Xclk   clk    0      clock_drive first=0.5n duty_first={clk_duty_high} duty_second={clk_duty_low}
 Iref   vdd    iref   8u
 Rref   vdd    iref   10meg
 

@@ -101,9 +101,8 @@ def d_deck(seed, cells, code=64, vdd=1.2):
 {header(seed, vdd)}.include {cells}
 .include {ROOT / 'ip' / 'entropy_core.spice'}
 Vdd    vdd    0 {{vdd}}
-Vclk   clk_g  0 pulse(0 {{vdd}} {FIRST_EDGE} 50p 50p 2.45n {PERIOD})
-Rclk   clk_g  clk_r 100
-Xclk   clk    clk_r vdd 0 sg13g2_buf_4
+.include {ROOT / 'benches' / 'lib' / 'clock_drive.spice'}
+Xclk   clk    0 clock_drive first={FIRST_EDGE} duty_first={{clk_duty_high}} duty_second={{clk_duty_low}}
 Iref   vdd    iref 8u
 Rref   vdd    iref 10meg
 Vstep  guard  0 pulse(0 1m {last + 50e-12} 10p 10p 1f 20p 60)

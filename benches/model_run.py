@@ -9,9 +9,11 @@ simulated here at the bench's corner. The model then runs in Icarus.
 """
 
 import math
+import os
 import re
 import subprocess
 import sys
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -28,10 +30,15 @@ CONVERGENCE_OFFSETS_PS = [-30, -15, 15, 30]
 PEAK_FRACTIONS = [0.0, 0.25, 0.5, 0.75, 1.0]
 ENTROPY_SEEDS = range(1, 21)
 STREAM_BITS = 20000
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+CELL_MODELS = [KIT_VERILOG / "sg13g2_udp.v", KIT_VERILOG / "sg13g2_stdcell.v"]
 MODEL_SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "model" / "entropy_model.sv",
-                 ROOT / "model" / "model_loop.sv", ROOT / "model" / "model_search.sv"]
+                 ROOT / "model" / "model_loop.sv", ROOT / "model" / "model_search.sv"] + CELL_MODELS
 MODEL_LINES = ["model_code", "model_peak_code", "model_search_cycles", "model_misses",
                "model_ones", "model_p1", "model_min_entropy"]
+MODEL_PARAMETERS = ["d_mid_ps", "step_ps", "cubic_ps", "d_peak_ps", "sigma_ps", "offset_ps",
+                    "t0_ns", "tau_ps", "window_ns", "seed"]
+PEAK_RANGE = (1, 126)                 # a search pinned at code 0 or 127 would pass at an end peak
 
 
 # ------------------------------------------------------------------------------
@@ -60,7 +67,7 @@ def latch_deck(header, netlist):
 
 
 def trim_control(codes):
-    """D at the second rising edge, as in the trim bench, for a few codes."""
+    """D at the second rising edge of benches/trim_codes.sp, for a few codes."""
     return f""".control
 set supply = "$&vdd_cs"
 let half = $supply / 2
@@ -106,6 +113,52 @@ def law_d(code, d_mid, step, cubic):
     return d_mid + step * x + cubic * x ** 3
 
 
+def law_error_steps(codes, d_values, d_mid, step, cubic):
+    """Largest distance of measured D from the trim law, in steps of the law."""
+    codes = list(codes)
+    d_values = [float(value) for value in d_values]
+    if not codes or len(codes) != len(d_values) or not all(map(math.isfinite, d_values)):
+        raise measure.MeasureError("the law comparison needs a finite D at each code")
+    if not step > 0:
+        raise measure.MeasureError(f"the trim law has no rising step ({step:.4g})")
+    return max(abs(value - law_d(code, d_mid, step, cubic)) / step
+               for code, value in zip(codes, d_values))
+
+
+def law_peak(d_mid, step, cubic, d_peak, offset):
+    """Code, as a real number, where d_mid + step x + cubic x^3 + offset meets d_peak.
+
+    Without the cubic term this is 64 - (offset + d_mid - d_peak) / step.
+    Raises where the law does not rise over the codes or the peak lies
+    outside codes 1 to 126.
+    """
+    low, high = 0 - 64, 127 - 64
+    slopes = [step + 3 * cubic * x ** 2 for x in (low, 0, high)]
+    if not min(slopes) > 0:
+        raise measure.MeasureError("the trim law does not rise over every code")
+
+    def margin(x):
+        return d_mid + step * x + cubic * x ** 3 + offset - d_peak
+
+    first, last = PEAK_RANGE[0] - 64, PEAK_RANGE[1] - 64
+    if margin(first) > 0 or margin(last) < 0:
+        linear = 64 - (offset + d_mid - d_peak) / step
+        raise measure.MeasureError(f"the peak at offset {offset:+g} ps lies near code {linear:.1f},"
+                                   f" outside codes {PEAK_RANGE[0]} to {PEAK_RANGE[1]}")
+    for _ in range(60):
+        middle = (first + last) / 2
+        if margin(middle) > 0:
+            last = middle
+        else:
+            first = middle
+    return 64 + (first + last) / 2
+
+
+def nearest_code(peak):
+    """Code nearest a real peak, the lower one on a tie as in the model."""
+    return math.ceil(peak - 0.5)
+
+
 def noise_split(frequency, voltage_density, ramp, slew, current, temperature_c, split_hz):
     """Sigma of D (s) fresh each bit and slow, from the starved-stage noise.
 
@@ -139,10 +192,10 @@ def window_after(time, in_a, in_b, strobe, vdd, after):
 # Model runs
 # ------------------------------------------------------------------------------
 
-def build_model(folder):
+def build_model(folder, sources=None):
     target = folder / "model_search.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(target)]
-                            + [str(source) for source in MODEL_SOURCES],
+                            + [str(source) for source in sources or MODEL_SOURCES],
                             capture_output=True, text=True)
     if result.returncode != 0:
         raise measure.MeasureError(f"iverilog failed on the model: {result.stderr.strip()}")
@@ -166,7 +219,33 @@ def parse_model(text):
     return figures
 
 
+def parse_parameters(text):
+    """The parameters that the model printed as used; a doubled or garbled line raises."""
+    used = {}
+    for name, value in re.findall(r"^model parameter (\w+) = (\S+)\s*$", text, re.M):
+        if name in used:
+            raise measure.MeasureError(f"the model printed {name} twice")
+        try:
+            used[name] = float(value)
+        except ValueError as error:
+            raise measure.MeasureError(f"the model printed {name} = {value!r}") from error
+    return used
+
+
+def check_parameters(given, used):
+    """Each parameter the model used must be the one given, to nine digits."""
+    for name in MODEL_PARAMETERS:
+        if name not in used:
+            raise measure.MeasureError(f"the model did not print its {name}")
+        if not math.isclose(used[name], float(given[name]), rel_tol=1e-8, abs_tol=1e-12):
+            raise measure.MeasureError(f"the model used {name} = {used[name]:.9g}, "
+                                       f"not {float(given[name]):.9g}")
+
+
 def run_model(vvp, folder, parameters, stream=0, rawfile=None):
+    if sorted(parameters) != sorted(MODEL_PARAMETERS):
+        raise measure.MeasureError("the model runs with exactly these parameters: "
+                                   + ", ".join(MODEL_PARAMETERS))
     arguments = [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}"
                  for name, value in parameters.items()]
     arguments.append(f"+stream={stream}")
@@ -176,14 +255,21 @@ def run_model(vvp, folder, parameters, stream=0, rawfile=None):
                             capture_output=True, text=True, timeout=600)
     if result.returncode != 0:
         raise measure.MeasureError(f"the model run failed: {result.stdout[-300:]} {result.stderr[-300:]}")
+    check_parameters(parameters, parse_parameters(result.stdout))
     return parse_model(result.stdout)
 
 
 def worst_residual(runs):
-    """Largest distance of a converged code from its own peak code."""
+    """Largest distance of a converged code from the code nearest its law peak."""
     if not runs:
         raise measure.MeasureError("no model runs")
-    return max(abs(run["model_code"] - run["model_peak_code"]) for run in runs)
+    return max(abs(run["model_code"] - nearest_code(run["law_peak"])) for run in runs)
+
+
+def residual_counts(runs):
+    """Number of runs at each residual, in codes."""
+    return dict(sorted(Counter(int(abs(run["model_code"] - nearest_code(run["law_peak"])))
+                               for run in runs).items()))
 
 
 def worst_entropy(runs):
@@ -215,7 +301,7 @@ def block_parameters(run_ngspice, header, netlist, folder, temperature_c):
     """
     folder = Path(folder).resolve()
     decks = {
-        "trim":  (folder, block_deck("trim", header, netlist, trim_control(MODEL_CODES))),
+        "trim":  (folder, block_deck("trim_codes", header, netlist, trim_control(MODEL_CODES))),
         "latch": (folder / "model_latch", latch_deck(header, netlist)),
         "noise": (folder / "model_noise", block_deck("noise", header, netlist)),
     }
@@ -269,17 +355,32 @@ def block_parameters(run_ngspice, header, netlist, folder, temperature_c):
     }
 
 
-def model_stage(parameters, window_ns, folder):
+def convergence_runs(vvp, folder, base):
+    """Noisy searches from each added offset and seed, each with its law peak.
+
+    The peak comes from the parameters given to the model, not from the
+    model's own trim law, so a slip in that law shows as a residual.
+    """
+    runs = []
+    for offset in CONVERGENCE_OFFSETS_PS:
+        peak = law_peak(base["d_mid_ps"], base["step_ps"], base["cubic_ps"], base["d_peak_ps"],
+                        float(offset))
+        for seed in ENTROPY_SEEDS:
+            run = run_model(vvp, folder, {**base, "offset_ps": float(offset), "seed": seed})
+            runs.append({**run, "offset_ps": float(offset), "seed": seed, "law_peak": peak})
+    return runs
+
+
+def model_stage(parameters, window_ns, folder, sources=None):
     """Model runs: noiseless search, searches from added offsets, the
     min-entropy over peak positions and seeds, and a stream for the estimator."""
-    vvp = build_model(folder)
+    vvp = build_model(folder, sources)
     base = {name: float(parameters[name]) for name in
             ("d_mid_ps", "step_ps", "cubic_ps", "d_peak_ps", "sigma_ps", "t0_ns", "tau_ps")}
     base["window_ns"] = float(window_ns)
 
     noiseless = run_model(vvp, folder, {**base, "sigma_ps": 0.0, "offset_ps": 0.0, "seed": 1})
-    converging = [run_model(vvp, folder, {**base, "offset_ps": float(offset), "seed": 1})
-                  for offset in CONVERGENCE_OFFSETS_PS]
+    converging = convergence_runs(vvp, folder, base)
     spread = [run_model(vvp, folder, {**base, "offset_ps": fraction * base["step_ps"], "seed": seed})
               for fraction in PEAK_FRACTIONS for seed in ENTROPY_SEEDS]
     rawfile = folder / "model_stream.bits"
@@ -296,6 +397,8 @@ def model_stage(parameters, window_ns, folder):
     return {
         "noiseless": noiseless,
         "worst_residual": worst_residual(converging),
+        "residual_counts": residual_counts(converging),
+        "convergence": converging,
         "min_entropy": worst_entropy(spread),
         "stream": stream,
         "estimate": estimate,

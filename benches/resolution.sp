@@ -7,6 +7,7 @@ resolution: metastability peak and resolution time of the whole chain
 
 .include ip/entropy_core.spice
 .include benches/lib/code_drive.spice
+.include benches/lib/clock_drive.spice
 
 * ------------------------------------------------------------------------------
 * Parameters
@@ -19,9 +20,7 @@ resolution: metastability peak and resolution time of the whole chain
 * Supplies, clock and bias current
 * ------------------------------------------------------------------------------
 Vdd    vdd    0 {vdd}
-Vclk   clk_g  0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})
-Rclk   clk_g  clk_r 100
-Xclk   clk    clk_r vdd 0 sg13g2_buf_4
+Xclk   clk    0 clock_drive first=1n duty_first={clk_duty_high} duty_second={clk_duty_low}
 Iref   vdd    iref 8u
 Rref   vdd    iref 10meg
 
@@ -91,7 +90,7 @@ while count < 40
   if ran[$codev] = 0
     alterparam code = $codev
     reset
-    tran 10p 10.9n 5n
+    tran 10p 10.6n 5n
     wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
     meas tran vbit find v(bit) at=10.4n
     meas tran skew trig v(xcore.in_a) val=level rise=1 targ v(xcore.in_b) val=level rise=1

@@ -17,6 +17,7 @@ of its default, which covers the bias start-up from iref = 0.
 
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -31,7 +32,7 @@ PERIOD = 5e-9
 FIRST_EDGE = 1e-9
 RESET_CYCLES = 0
 STARTUP_WAIT = 2
-SEARCH_CYCLES = 126
+SEARCH_CYCLES = 133
 STREAM_CYCLES = 32
 SWEEP_HALF = 4
 SWEEP_START = 5e-9
@@ -56,12 +57,14 @@ def common_lines(header, netlist):
 .include {header}
 .include {netlist}
 .include {ROOT / 'ip' / 'entropy_core.spice'}
+.include {ROOT / 'benches' / 'lib' / 'clock_drive.spice'}
 .csparam vdd_cs = {{vdd}}
 
+* The first cycle runs at the high end of the duty range and the next at the
+* low end, as in the trim deck. The sweep's second cycle, where D is taken,
+* then follows the same clock as the trim law's D.
 Vdd    vdd    0 {{vdd}}
-Vclk   clk_g  0 pulse(0 {{vdd}} {FIRST_EDGE:.4g} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD:.4g})
-Rclk   clk_g  clk_r 100
-Xclk   clk    clk_r vdd 0 sg13g2_buf_4
+Xclk   clk    0 clock_drive first={FIRST_EDGE:.4g} period={PERIOD:.4g} duty_first={{clk_duty_high}} duty_second={{clk_duty_low}}
 Iref   vdd    iref 8u
 Rref   vdd    iref 10meg
 
@@ -140,6 +143,11 @@ def run_ngspice(deck_path, log_path):
     text = Path(log_path).read_text()
     if result.returncode != 0 or "simulation(s) aborted" in text:
         raise measure.MeasureError(f"ngspice failed on {deck_path.name}, see {log_path}")
+    # ngspice goes on after an error in a control line (a parameter that
+    # alterparam cannot find, say) and exits 0, so its error lines fail the run
+    errors = re.findall(r"^Error\b.*$", text, re.M)
+    if errors:
+        raise measure.MeasureError(f"ngspice reported '{errors[0]}' on {deck_path.name}, see {log_path}")
     for marker in COSIM_ERRORS:
         if marker in text:
             raise measure.MeasureError(f"co-simulation failed on {deck_path.name}: {marker}")
@@ -274,7 +282,11 @@ def stream_window(path, vdd):
 
 
 def sweep_figures(folder, codes, vdd):
-    """Resolution time and D of each swept code, second cycle."""
+    """Resolution time and D of each swept code, second cycle.
+
+    D is in_b's rise less in_a's at vdd/2, as the trim deck takes it at its
+    second rising edge.
+    """
     table = {}
     for code in codes:
         data = measure.read_wrdata(folder / f"sweep_{code}.txt", CORE_NODES)
@@ -309,7 +321,8 @@ def main():
         print(f"search: environment incomplete ({error})", file=sys.stderr)
         return 2
     build = subprocess.run(["iverilog", "-g2012", "-Wall", f"-Ptrim_search.STARTUP_CYCLES={STARTUP_WAIT}",
-                            "-s", "trim_search", "-o", str(folder / VVP_LOCAL), str(RTL)],
+                            "-s", "trim_search", "-o", str(folder / VVP_LOCAL), str(RTL)]
+                           + [str(path) for path in model_run.CELL_MODELS],
                            capture_output=True, text=True)
     if build.returncode != 0:
         print(f"search: iverilog failed on {RTL}: {build.stderr.strip()}", file=sys.stderr)
@@ -339,6 +352,9 @@ def main():
 
             window = stream_window(folder / "loop.txt", vdd)
             parameters = blocks.result()
+            law_error = model_run.law_error_steps(
+                codes, [table[code]["d"] * 1e12 for code in codes],
+                parameters["d_mid_ps"], parameters["step_ps"], parameters["cubic_ps"])
             model = model_run.model_stage(parameters, window * 1e9, folder)
         except measure.MeasureError as error:
             print(f"search: {error}", file=sys.stderr)
@@ -347,7 +363,10 @@ def main():
     for code in codes:
         t_res = table[code]["t_res"]
         shown = f"{t_res * 1e9:.4f} ns" if math.isfinite(t_res) else "unresolved"
-        print(f"sweep code {code}: D {table[code]['d'] * 1e12:+.2f} ps, t_res {shown}")
+        law = model_run.law_d(code, parameters["d_mid_ps"], parameters["step_ps"],
+                              parameters["cubic_ps"])
+        print(f"sweep code {code}: D {table[code]['d'] * 1e12:+.3f} ps, law {law:+.3f} ps, "
+              f"t_res {shown}")
     print("raw bits after the search: " + "".join(str(bit) for bit in result["bits"]
                                                   if bit is not None))
     if result["done"]:
@@ -372,7 +391,15 @@ def main():
     if result["done"]:
         print(f"model_code_delta = {abs(noiseless['model_code'] - result['code']):.0f}")
     print(f"model_peak_delta_codes = {abs(noiseless['model_peak_code'] - peak):.0f}")
+    print(f"model_law_error_steps = {law_error:.4g}")
     print(f"model_worst_residual_codes = {model['worst_residual']:.0f}")
+    counts = ", ".join(f"{residual} codes in {count}" for residual, count
+                       in model["residual_counts"].items())
+    print(f"model residuals over {len(model['convergence'])} noisy searches: {counts}")
+    worst = max(model["convergence"],
+                key=lambda run: abs(run["model_code"] - model_run.nearest_code(run["law_peak"])))
+    print(f"worst model search: offset {worst['offset_ps']:+g} ps, seed {worst['seed']}, "
+          f"code {worst['model_code']:.0f}, law peak {worst['law_peak']:.2f}")
     print(f"model_min_entropy = {model['min_entropy']:.6g}")
     stream, estimate = model["stream"], model["estimate"]
     print(f"model_stream_p1 = {stream['model_ones'] / model_run.STREAM_BITS:.6g}")

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -175,3 +176,62 @@ def test_stream_window_needs_done(tmp_path, short_search):
     synthetic_loop(tmp_path / "loop.txt", 37, done_cycle=20, cycles=9)
     with pytest.raises(measure.MeasureError):
         search.stream_window(tmp_path / "loop.txt", VDD)
+
+
+# ------------------------------------------------------------------------------
+# Clock of the whole-circuit decks
+# ------------------------------------------------------------------------------
+
+def clock_duties(deck):
+    lines = re.findall(r"^Xclk\s.*\bclock_drive\b.*$", deck, re.M)
+    assert len(lines) == 1, lines
+    return dict(re.findall(r"\b(duty_first|duty_second)=(\S+)", lines[0]))
+
+
+@pytest.mark.parametrize("deck", [search.loop_deck("header.spice", "cells.spice"),
+                                  search.sweep_deck("header.spice", "cells.spice", [63, 64])])
+def test_whole_circuit_clock_is_the_trim_deck_clock(deck):
+    trim = (Path(search.ROOT) / "benches" / "trim.sp").read_text()
+    assert clock_duties(deck) == clock_duties(trim)
+    assert clock_duties(deck) == {"duty_first": "{clk_duty_high}", "duty_second": "{clk_duty_low}"}
+    assert "clock_drive.spice" in deck
+    assert not re.search(r"^(Vclk|Rclk)\s", deck, re.M)
+    assert "sg13g2_buf_4" not in deck
+
+
+def test_sweep_takes_d_in_the_second_cycle():
+    assert search.FIRST_EDGE + PERIOD / 2 < search.SWEEP_WINDOW < search.FIRST_EDGE + PERIOD
+    assert search.SWEEP_START < search.SWEEP_WINDOW
+
+
+# ------------------------------------------------------------------------------
+# ngspice runs
+# ------------------------------------------------------------------------------
+
+SMALL_DECK = """divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 1k
+.param gain = 1
+.control
+{line}
+op
+print v(b)
+.endc
+.end
+"""
+
+
+def test_run_ngspice_passes_a_clean_deck(tmp_path):
+    deck = tmp_path / "clean.sp"
+    deck.write_text(SMALL_DECK.format(line="alterparam gain = 2"))
+    search.run_ngspice(deck, tmp_path / "clean.log")
+    assert "v(b) = 5.0" in (tmp_path / "clean.log").read_text()
+
+
+def test_run_ngspice_fails_on_an_error_line(tmp_path):
+    # alterparam of a parameter the deck lacks prints an error and ngspice exits 0
+    deck = tmp_path / "missing.sp"
+    deck.write_text(SMALL_DECK.format(line="alterparam code = 2"))
+    with pytest.raises(measure.MeasureError, match="parameter 'code' not found"):
+        search.run_ngspice(deck, tmp_path / "missing.log")
