@@ -1,5 +1,5 @@
 * ==============================================================================
-* toggle_splitter.spice    Three matched buffer chains from the clock
+* toggle_splitter.spice    Three buffer chains from the clock, A and B matched
 * ==============================================================================
 
 .subckt toggle_splitter clk edge_a edge_b edge_s vdd vss
@@ -24,7 +24,7 @@ XMb2p   edge_b   split_b  vdd      vdd sg13_lv_pmos w=6u l=0.13u ng=1   $ as cha
 * Chain S
 * ------------------------------------------------------------------------------
 XMs1n   split_s  clk      vss      vss sg13_lv_nmos w=1u l=0.13u ng=1   $ as chain A
-XMs1p   split_s  clk      vdd      vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ as chain A
+XMs1p   split_s  clk      vdd      vdd sg13_lv_pmos w=6u l=0.13u ng=1   $ 3x chain A: the strobe follows the falling clock, 80 ps sooner at ss_cold for bit_setup
 XMs2n   edge_s   split_s  vss      vss sg13_lv_nmos w=3u l=0.13u ng=1   $ as chain A
 XMs2p   edge_s   split_s  vdd      vdd sg13_lv_pmos w=6u l=0.13u ng=1   $ as chain A
 
