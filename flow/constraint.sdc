@@ -25,6 +25,11 @@ set_output_delay   [expr {$clk_period * $io_fraction}] -clock clk [all_outputs]
 set_driving_cell   -lib_cell sg13g2_buf_2 -pin X $inputs
 set_load           0.010 [all_outputs]
 
+# raw_bit settles up to bit_setup after the edge, and it cannot move before
+# the strobe rises, which strobe_window holds 2.1 ns after the latch inputs.
+set_input_delay    -max 4.0 -clock clk [get_ports raw_bit]
+set_input_delay    -min 2.1 -clock clk [get_ports raw_bit]
+
 # ------------------------------------------------------------------------------
 # Derate
 # ------------------------------------------------------------------------------

@@ -19,32 +19,71 @@ module entropy_model (
 );
 
     // ------------------------------------------------------------------------
-    // Parameters, tt defaults
+    // Parameters from plusargs
     // ------------------------------------------------------------------------
 
-    // Each one is overridden at time 0 by a plusarg of its own name.
-    real    d_mid_ps  = 0.435;    // trim bench, D at code 64
-    real    step_ps   = 0.760;    // trim bench, mean step
-    real    cubic_ps  = 0.0;      // trim bench, cubic term of D
-    real    d_peak_ps = 0.08;     // latch bench, d_peak_ps
-    real    sigma_ps  = 1.0;      // noise bench, fresh part, an estimate
-    real    offset_ps = 0.0;      // added peak offset, convergence tests
-    real    t0_ns     = 0.17;     // latch bench, regeneration fit
-    real    tau_ps    = 44.0;     // latch bench, regeneration fit
-    real    window_ns = 2.4;      // resolution bench, strobe_window_ns
-    integer seed      = 1;        // noise generator
+    // None has a default. A run that lacks one of them stops at time 0
+    // rather than fall back on a stale figure.
+    real    d_mid_ps;
+    real    step_ps;
+    real    cubic_ps;
+    real    d_peak_ps;
+    real    sigma_ps;
+    real    offset_ps;
+    real    t0_ns;
+    real    tau_ps;
+    real    window_ns;
+    integer seed;
+
+    function automatic string plusarg_text(input string name);
+        string text;
+        if (!$value$plusargs({name, "=%s"}, text))
+            $fatal(1, "entropy_model: plusarg +%0s is missing", name);
+        return text;
+    endfunction
+
+    function automatic real real_plusarg(input string name);
+        string text;
+        string rest;
+        real   value;
+        text = plusarg_text(name);
+        if ($sscanf(text, "%f%s", value, rest) != 1 || value - value != 0.0)
+            $fatal(1, "entropy_model: plusarg +%0s=%0s is not a finite number", name, text);
+        return value;
+    endfunction
+
+    function automatic integer integer_plusarg(input string name);
+        string  text;
+        string  rest;
+        integer value;
+        text = plusarg_text(name);
+        if ($sscanf(text, "%d%s", value, rest) != 1)
+            $fatal(1, "entropy_model: plusarg +%0s=%0s is not a whole number", name, text);
+        return value;
+    endfunction
 
     initial begin
-        void'($value$plusargs("d_mid_ps=%f", d_mid_ps));
-        void'($value$plusargs("step_ps=%f", step_ps));
-        void'($value$plusargs("cubic_ps=%f", cubic_ps));
-        void'($value$plusargs("d_peak_ps=%f", d_peak_ps));
-        void'($value$plusargs("sigma_ps=%f", sigma_ps));
-        void'($value$plusargs("offset_ps=%f", offset_ps));
-        void'($value$plusargs("t0_ns=%f", t0_ns));
-        void'($value$plusargs("tau_ps=%f", tau_ps));
-        void'($value$plusargs("window_ns=%f", window_ns));
-        void'($value$plusargs("seed=%d", seed));
+        d_mid_ps  = real_plusarg("d_mid_ps");
+        step_ps   = real_plusarg("step_ps");
+        cubic_ps  = real_plusarg("cubic_ps");
+        d_peak_ps = real_plusarg("d_peak_ps");
+        sigma_ps  = real_plusarg("sigma_ps");
+        offset_ps = real_plusarg("offset_ps");
+        t0_ns     = real_plusarg("t0_ns");
+        tau_ps    = real_plusarg("tau_ps");
+        window_ns = real_plusarg("window_ns");
+        seed      = integer_plusarg("seed");
+
+        $display("model parameter d_mid_ps = %.9g", d_mid_ps);
+        $display("model parameter step_ps = %.9g", step_ps);
+        $display("model parameter cubic_ps = %.9g", cubic_ps);
+        $display("model parameter d_peak_ps = %.9g", d_peak_ps);
+        $display("model parameter sigma_ps = %.9g", sigma_ps);
+        $display("model parameter offset_ps = %.9g", offset_ps);
+        $display("model parameter t0_ns = %.9g", t0_ns);
+        $display("model parameter tau_ps = %.9g", tau_ps);
+        $display("model parameter window_ns = %.9g", window_ns);
+        $display("model parameter seed = %0d", seed);
     end
 
     // ------------------------------------------------------------------------

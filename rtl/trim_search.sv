@@ -19,7 +19,10 @@ module trim_search #(
     // Step timing
     // ------------------------------------------------------------------------
 
-    localparam logic [3:0] SETTLE_LAST = 4'd1;
+    // Three settling cycles: the bit register delays every bit by one
+    // cycle, so the first bit counted is still the one decided two cycles
+    // after the code changed.
+    localparam logic [3:0] SETTLE_LAST = 4'd2;
     localparam logic [3:0] COUNT_LAST  = 4'd15;
     localparam logic [4:0] MAJORITY    = 5'd8;
     localparam logic [6:0] FIRST_TRIAL = 7'b100_0000;
@@ -48,20 +51,51 @@ module trim_search #(
     logic [4:0]           tally;
     logic [6:0]           kept;
 
+    logic                 gated_clk;
+    logic                 running;
+    logic                 sampled_bit;
+
+    // ------------------------------------------------------------------------
+    // Clock gate
+    // ------------------------------------------------------------------------
+
+    // Every flop stops once done is set. The enable is the inverted done
+    // flop, which the asynchronous reset makes known before the first edge.
+    assign running = ~done;
+
+    sg13g2_lgcp_1 clock_gate (
+        .CLK  (clk),
+        .GATE (running),
+        .GCLK (gated_clk)
+    );
+
+    // ------------------------------------------------------------------------
+    // Bit register
+    // ------------------------------------------------------------------------
+
+    // raw_bit may settle as late as 4.0 ns after the edge, so it passes
+    // through one flop before the tally and comparison.
+    always_ff @(posedge gated_clk or negedge rst_n) begin
+        if (!rst_n)
+            sampled_bit <= 1'b0;
+        else
+            sampled_bit <= raw_bit;
+    end
+
     // ------------------------------------------------------------------------
     // Decision on the last sample
     // ------------------------------------------------------------------------
 
-    // The sixteenth bit is added here, so the decision lands on the same
-    // edge and each step takes exactly 18 cycles.
-    assign tally = ones + {4'd0, raw_bit};
+    // The sixteenth bit joins the tally straight from its register, so a
+    // step decides on the edge after that bit is registered, 19 cycles in all.
+    assign tally = ones + {4'd0, sampled_bit};
     assign kept  = (tally > MAJORITY) ? (code & ~trial) : code;
 
     // ------------------------------------------------------------------------
     // Search state machine
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge gated_clk or negedge rst_n) begin
         if (!rst_n) begin
             state      <= FIRST_STATE;
             wait_count <= '0;

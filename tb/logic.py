@@ -13,7 +13,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "model" / "entropy_model.sv",
            ROOT / "model" / "model_loop.sv"]
+KIT_VERILOG = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "verilog"
+CELL_MODELS = ["sg13g2_udp.v", "sg13g2_stdcell.v"]
 BENCHES = {"logic_tb": ROOT / "tb" / "logic_tb.sv", "reset_tb": ROOT / "tb" / "reset_tb.sv"}
+MODEL_POINT = ROOT / "model" / "typical.args"
 BUILD_LIMIT = 120                     # seconds
 RUN_LIMIT = 600                       # seconds; a hung bench is a failed run
 FAILURE_PREFIX = "FAIL "
@@ -67,10 +70,29 @@ def logic_failures(text):
 # Build and run
 # ------------------------------------------------------------------------------
 
+def cell_models():
+    """The kit's Verilog models of the standard cells, which must exist."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LogicError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    paths = [Path(root) / KIT_VERILOG / name for name in CELL_MODELS]
+    for path in paths:
+        if not path.is_file():
+            raise LogicError(f"{path} is missing")
+    return paths
+
+
+def own_messages(text, models):
+    """Compiler lines about our sources, without those about the kit's models."""
+    prefixes = tuple(str(path) for path in models)
+    return [line for line in text.strip().splitlines() if not line.startswith(prefixes)]
+
+
 def build(bench, source, folder):
     image = folder / f"{bench}.vvp"
+    models = cell_models()
     command = ["iverilog", "-g2012", "-Wall", "-s", bench, "-o", str(image)]
-    command += [str(path) for path in SOURCES + [source]]
+    command += [str(path) for path in SOURCES + [source] + models]
     try:
         result = subprocess.run(command, capture_output=True, text=True, timeout=BUILD_LIMIT)
     except (OSError, subprocess.TimeoutExpired) as error:
@@ -79,15 +101,21 @@ def build(bench, source, folder):
     if result.returncode != 0:
         first = messages.splitlines()[0] if messages else f"exit {result.returncode}"
         raise LogicError(f"iverilog failed on {bench}: {first}")
-    if "warning" in messages.lower():
-        raise LogicError(f"iverilog warned on {bench}: {messages.splitlines()[0]}")
+    ours = own_messages(messages, models)
+    if any("warning" in line.lower() for line in ours):
+        raise LogicError(f"iverilog warned on {bench}: {ours[0]}")
     return image
+
+
+def model_plusargs(path=MODEL_POINT):
+    """The model's parameters, one plusarg a line; the model stops on a missing one."""
+    return [line.strip() for line in Path(path).read_text().splitlines() if line.startswith("+")]
 
 
 def run(bench, image, folder):
     log = folder / f"{bench}.log"
     try:
-        result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
+        result = subprocess.run(["vvp", "-n", str(image)] + model_plusargs(), capture_output=True, text=True,
                                 timeout=RUN_LIMIT, cwd=folder)
     except (OSError, subprocess.TimeoutExpired) as error:
         raise LogicError(f"vvp did not finish {bench}: {error}") from error

@@ -11,9 +11,9 @@ module logic_tb;
     // Settings
     // ------------------------------------------------------------------------
 
-    localparam int SEARCH_CYCLES   = 126;
-    localparam int STEP_CYCLES     = 18;
-    localparam int SETTLE_CYCLES   = 2;
+    localparam int SEARCH_CYCLES   = 133;
+    localparam int STEP_CYCLES     = 19;
+    localparam int SETTLE_CYCLES   = 3;
     localparam int MAJORITY        = 8;
     localparam int HOLD_CYCLES     = 120;
     localparam int ABORT_CYCLES    = 40;
@@ -21,6 +21,7 @@ module logic_tb;
     localparam int QUIET_TOLERANCE = 1;
     localparam int NOISY_TOLERANCE = 2;
     localparam int OFFSET_COUNT    = 9;
+    localparam int SIGMA_COUNT     = 3;
 
     logic       clk;
     logic       rst_n;
@@ -121,8 +122,9 @@ module logic_tb;
 
     // Edge n counts rising edges from the release of reset. The wait ends on
     // edge wait_cycles, step j (0 to 6) then decides on edge wait_cycles +
-    // 18 (j + 1), and the 16 bits it counts are those sampled on its last 16
-    // edges, each answering the edge before.
+    // 19 (j + 1). A bit on the pin answers the edge before it and is counted
+    // one edge after it is sampled, so the 16 bits of a step are those of
+    // its last 16 edges, each taken from the sample of the edge before.
     integer wait_cycles;
     integer final_code;
 
@@ -134,6 +136,9 @@ module logic_tb;
         integer     ones;
         logic       sampled;
         logic [6:0] answered;
+        logic       held_bit;
+        logic [6:0] held_code;
+        logic [6:0] older_code;
         logic [6:0] current;
         logic [6:0] updated;
         logic [6:0] expected;
@@ -141,11 +146,17 @@ module logic_tb;
 
         ones       = 0;
         final_code = -1;
+        held_bit   = 1'bx;
+        held_code  = 7'bx;
+        older_code = 7'bx;
         for (n = 1; n <= last_edge; n++) begin
             @(posedge clk);
-            sampled  = raw_bit;
-            answered = loop.model.raw_code;
-            current  = code;
+            older_code = held_code;
+            held_bit   = sampled;
+            held_code  = answered;
+            sampled    = raw_bit;
+            answered   = loop.model.raw_code;
+            current    = code;
             #0.1;
             updated  = code;
             position = n - wait_cycles;
@@ -159,14 +170,16 @@ module logic_tb;
                 if (cycle == 1)
                     ones = 0;
 
+                // The bit decided before the counted one must answer the
+                // same code, so the DAC has had two cycles on that code.
                 if (cycle > SETTLE_CYCLES) begin
-                    if (sampled !== 1'b0 && sampled !== 1'b1)
-                        fail(CHECK_SETTLING, $sformatf("unknown bit at edge %0d", n));
-                    else if (answered !== current)
+                    if (held_bit !== 1'b0 && held_bit !== 1'b1)
+                        fail(CHECK_SETTLING, $sformatf("unknown bit counted at edge %0d", n));
+                    else if (held_code !== current || older_code !== current)
                         fail(CHECK_SETTLING, $sformatf(
-                             "bit counted at edge %0d answers code %0d, code in force %0d",
-                             n, answered, current));
-                    ones = ones + sampled;
+                             "bit counted at edge %0d answers code %0d after code %0d, code in force %0d",
+                             n, held_code, older_code, current));
+                    ones = ones + held_bit;
                 end
 
                 if (cycle == STEP_CYCLES) begin
@@ -237,8 +250,9 @@ module logic_tb;
     endtask
 
     real    offsets_ps [0:OFFSET_COUNT-1];
-    real    noisy_sigma_ps;
+    real    sigmas_ps  [0:SIGMA_COUNT-1];
     integer index;
+    integer level;
 
     initial begin
         offsets_ps[0] = -30.0;
@@ -251,19 +265,23 @@ module logic_tb;
         offsets_ps[7] = 20.0;
         offsets_ps[8] = 30.0;
 
+        // Noise levels about the .noise estimate of 2.1 ps
+        sigmas_ps[0]  = 1.0;
+        sigmas_ps[1]  = 2.1;
+        sigmas_ps[2]  = 3.0;
+
         failures    = 0;
         rst_n       = 1'b1;
         wait_cycles = loop.STARTUP_CYCLES;
 
-        // The model's own sigma, after its plusargs, sets the noisy cases.
         #0.2;
-        noisy_sigma_ps = loop.model.sigma_ps;
-        $display("start-up wait %0d cycles, noisy sigma %0.3f ps", wait_cycles, noisy_sigma_ps);
+        $display("start-up wait %0d cycles, step %0.3f ps", wait_cycles, loop.model.step_ps);
 
         for (index = 0; index < OFFSET_COUNT; index++)
             search_case("", offsets_ps[index], 0.0, QUIET_TOLERANCE);
-        for (index = 0; index < OFFSET_COUNT; index++)
-            search_case("", offsets_ps[index], noisy_sigma_ps, NOISY_TOLERANCE);
+        for (level = 0; level < SIGMA_COUNT; level++)
+            for (index = 0; index < OFFSET_COUNT; index++)
+                search_case("", offsets_ps[index], sigmas_ps[level], NOISY_TOLERANCE);
         abort_case(20.0);
         abort_case(-20.0);
 

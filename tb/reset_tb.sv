@@ -11,7 +11,7 @@ module reset_tb;
     // Settings
     // ------------------------------------------------------------------------
 
-    localparam int SEARCH_CYCLES = 126;
+    localparam int SEARCH_CYCLES = 133;
     localparam int RESET_CYCLES  = 3;
     localparam int AFTER_DONE    = 20;
     localparam int ABORT_CYCLES  = 40;

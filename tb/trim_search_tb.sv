@@ -11,8 +11,8 @@ module trim_search_tb;
     // Settings
     // ------------------------------------------------------------------------
 
-    localparam int SEARCH_CYCLES = 126;
-    localparam int STEP_CYCLES   = 18;
+    localparam int SEARCH_CYCLES = 133;
+    localparam int STEP_CYCLES   = 19;
     localparam int SETTLE_CYCLES = 2;
     localparam int WINDOW        = 16;
     localparam int HOLD_CYCLES   = 24;
@@ -54,7 +54,9 @@ module trim_search_tb;
     integer      param;
     logic [15:0] lfsr;
 
-    // Raw bit for the given rising edge, counted from 1 after reset
+    // Raw bit for the given rising edge, counted from 1 after the wait. The
+    // logic registers it there and counts it on the next edge, so positions
+    // 2 to 17 of a step are counted.
     function automatic logic stand_in(input integer edge_number);
         integer position;
         integer sample;

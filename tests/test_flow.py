@@ -19,6 +19,9 @@ ROUTE_JSON = CASES / "flow_route.json"
 ROUTE_LOG  = CASES / "flow_route.log"
 STA_LOG    = CASES / "flow_sta.log"
 FINAL_SDC  = CASES / "flow_final.sdc"
+POWER_JSON = CASES / "flow_power.json"
+POWER_LOG  = CASES / "flow_power.log"
+POWER_RUN  = CASES / "flow_power_tb.log"
 
 SLACKS = {"slow": (0.8, 0.3), "fast": (1.5, -0.05)}
 
@@ -143,6 +146,90 @@ def test_derates():
 def test_bad_derate_fails(tmp_path, old, new):
     with pytest.raises(flow.FlowError):
         flow.derates(variant(tmp_path, FINAL_SDC, old, new).read_text())
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def test_power_total_in_microwatts():
+    assert flow.power_total_uw(POWER_JSON.read_text()) == pytest.approx(5.334533, abs=1e-6)
+
+
+def test_power_total_is_not_a_group():
+    report = json.loads(POWER_JSON.read_text())
+    report["Total"]["total"] = 2 * report["Total"]["total"]
+    report["Clock"]["total"] = 1.0
+    assert flow.power_total_uw(json.dumps(report)) == pytest.approx(10.669066, abs=1e-6)
+
+
+@pytest.mark.parametrize("value", ["5.3e-06", "5.3e-06x", None, True, -5.3e-06, 0.0, [5.3e-06]])
+def test_garbled_power_total_fails(value):
+    report = json.loads(POWER_JSON.read_text())
+    report["Total"]["total"] = value
+    with pytest.raises(flow.FlowError):
+        flow.power_total_uw(json.dumps(report))
+
+
+@pytest.mark.parametrize("change", ["no Total", "no total", "not json", "list"])
+def test_power_report_without_total_fails(change):
+    report = json.loads(POWER_JSON.read_text())
+    if change == "no Total":
+        del report["Total"]
+    elif change == "no total":
+        del report["Total"]["total"]
+    text = json.dumps(report)
+    if change == "not json":
+        text = text[:-2]
+    elif change == "list":
+        text = "[5.3e-06]"
+    with pytest.raises(flow.FlowError):
+        flow.power_total_uw(text)
+
+
+def test_annotated_pins():
+    assert flow.annotated_pins(POWER_LOG.read_text()) == 711
+
+
+@pytest.mark.parametrize("old,new", [
+    ("unannotated     0", "unannotated     3"),
+    ("vcd           711", "vcd           0"),
+    ("vcd           711\n", ""),
+    ("unannotated     0\n", ""),
+    ("vcd           711", "vcd           7l1"),
+    ("unannotated     0", "unannotated     0\nunannotated     0"),
+])
+def test_incomplete_annotation_fails(tmp_path, old, new):
+    with pytest.raises(flow.FlowError):
+        flow.annotated_pins(variant(tmp_path, POWER_LOG, old, new).read_text())
+
+
+def test_stream_figures():
+    stream = flow.stream_figures(POWER_RUN.read_text())
+    assert stream == {"power_done_cycles": 4229, "power_code": 63, "power_stream_cycles": 2000,
+                      "power_raw_bit_toggles": 971}
+
+
+@pytest.mark.parametrize("old,new", [
+    ("power_raw_bit_toggles = 971\n", ""),
+    ("power_stream_cycles = 2000", "power_stream_cycles = 2k"),
+    ("power_stream_cycles = 2000", "power_stream_cycles = 0"),
+    ("power_raw_bit_toggles = 971", "power_raw_bit_toggles = 2001"),
+    ("power_code = 63", "power_code = -1"),
+])
+def test_bad_power_run_fails(tmp_path, old, new):
+    with pytest.raises(flow.FlowError):
+        flow.stream_figures(variant(tmp_path, POWER_RUN, old, new).read_text())
+
+
+def test_power_figures_follow_the_slack():
+    stream = flow.stream_figures(POWER_RUN.read_text())
+    figures = printed(flow.figures(SLACKS, 0, 0, (5.334533, stream)))
+    assert list(figures)[-3:] == ["logic_power_uw", "logic_power_stream_cycles",
+                                  "logic_power_raw_bit_activity"]
+    assert float(figures["logic_power_uw"]) == pytest.approx(5.334533, rel=1e-5)
+    assert figures["logic_power_stream_cycles"] == "2000"
+    assert float(figures["logic_power_raw_bit_activity"]) == pytest.approx(0.4855)
 
 
 # ------------------------------------------------------------------------------

@@ -21,7 +21,7 @@ MODEL_SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "model" / "entropy_mode
 MODEL_LINES = ["model_code", "model_peak_code", "model_search_cycles", "model_misses",
                "model_ones", "model_p1", "model_min_entropy"]
 STARTUP_CYCLES = 4096
-SEARCH_CYCLES = 126
+SEARCH_CYCLES = 133
 STREAM = 1001
 
 
@@ -90,16 +90,18 @@ def model_image(tmp_path_factory):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} not found")
     image = tmp_path_factory.mktemp("model_search") / "model_search.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image)]
-                           + [str(source) for source in MODEL_SOURCES],
+    models = logic.cell_models()
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-s", "model_search", "-o", str(image)]
+                           + [str(source) for source in MODEL_SOURCES + models],
                            capture_output=True, text=True, timeout=60)
-    assert build.returncode == 0, build.stdout + build.stderr
-    assert "warning" not in (build.stdout + build.stderr).lower(), build.stderr
+    messages = build.stdout + build.stderr
+    assert build.returncode == 0, messages
+    assert not any("warning" in line.lower() for line in logic.own_messages(messages, models)), messages
     return image
 
 
 def run_model(image, folder, *plusargs):
-    result = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True,
+    result = subprocess.run(["vvp", "-n", str(image), *plusargs, *logic.model_plusargs()], capture_output=True,
                             text=True, timeout=60, cwd=folder)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
@@ -107,7 +109,8 @@ def run_model(image, folder, *plusargs):
 
 def test_noiseless_search_lands_within_one_code_of_its_peak(model_image, tmp_path):
     text = run_model(model_image, tmp_path, "+sigma_ps=0", "+offset_ps=-30", "+stream=64")
-    names = [line.split(" = ")[0] for line in text.splitlines() if line.strip()]
+    names = [line.split(" = ")[0] for line in text.splitlines()
+             if line.strip() and not line.startswith("model parameter ")]
     assert names == MODEL_LINES
     code = logic.read_count(text, "model_code")
     peak = logic.read_count(text, "model_peak_code")

@@ -133,9 +133,9 @@ def test_missing_or_garbled_model_line_fails():
 
 
 def test_worst_residual_and_entropy_in_both_orders():
-    runs = [{"model_code": 40, "model_peak_code": 41, "model_min_entropy": 0.9},
-            {"model_code": 90, "model_peak_code": 87, "model_min_entropy": 0.3},
-            {"model_code": 64, "model_peak_code": 64, "model_min_entropy": 0.7}]
+    runs = [{"model_code": 40, "law_peak": 41.2, "model_min_entropy": 0.9},
+            {"model_code": 90, "law_peak": 87.4, "model_min_entropy": 0.3},
+            {"model_code": 64, "law_peak": 63.6, "model_min_entropy": 0.7}]
     assert model_run.worst_residual(runs) == 3
     assert model_run.worst_residual(runs[::-1]) == 3
     assert model_run.worst_entropy(runs) == pytest.approx(0.3)
@@ -151,3 +151,108 @@ def test_estimator_lines_are_read_and_gaps_fail():
     assert figures["min_entropy_mcv"] == pytest.approx(0.9669)
     with pytest.raises(measure.MeasureError):
         model_run.read_estimator(text.replace("p1 = 0.4975\n", ""))
+
+
+# ------------------------------------------------------------------------------
+# Trim law against the sweep
+# ------------------------------------------------------------------------------
+
+LAW = (0.40, 0.80, 2e-6)
+
+
+def test_law_error_in_steps_both_ways():
+    codes = [60, 61, 62, 63, 64, 65, 66, 67, 68]
+    d_values = [model_run.law_d(code, *LAW) for code in codes]
+    d_values[2] += 0.2 * 0.80
+    d_values[6] -= 0.3 * 0.80
+    assert model_run.law_error_steps(codes, d_values, *LAW) == pytest.approx(0.3, abs=1e-9)
+    assert model_run.law_error_steps(codes[::-1], d_values[::-1], *LAW) == pytest.approx(0.3, abs=1e-9)
+    d_values[6] += 0.6 * 0.80
+    assert model_run.law_error_steps(codes, d_values, *LAW) == pytest.approx(0.3, abs=1e-9)
+
+
+def test_law_error_of_a_swapped_sign_is_large():
+    codes = [62, 63, 64, 65, 66]
+    swapped = [-model_run.law_d(code, *LAW) for code in codes]
+    assert model_run.law_error_steps(codes, swapped, *LAW) > 2
+
+
+def test_law_error_needs_finite_points_at_each_code():
+    with pytest.raises(measure.MeasureError):
+        model_run.law_error_steps([], [], *LAW)
+    with pytest.raises(measure.MeasureError):
+        model_run.law_error_steps([63, 64], [0.1], *LAW)
+    with pytest.raises(measure.MeasureError):
+        model_run.law_error_steps([63, 64], [0.1, math.inf], *LAW)
+    with pytest.raises(measure.MeasureError):
+        model_run.law_error_steps([63, 64], [0.1, 0.2], 0.4, 0.0, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Peak of the law
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offset,expected", [(15.0, 44.85), (-15.0, 82.35), (0.0, 63.6)])
+def test_linear_peak_by_formula(offset, expected):
+    assert model_run.law_peak(0.40, 0.80, 0.0, 0.08, offset) == pytest.approx(expected, abs=1e-6)
+
+
+def test_cubic_peak_meets_d_peak():
+    peak = model_run.law_peak(0.40, 0.80, 2e-5, 0.08, 30.0)
+    assert model_run.law_d(peak, 0.40, 0.80, 2e-5) + 30.0 == pytest.approx(0.08, abs=1e-9)
+    assert peak > model_run.law_peak(0.40, 0.80, 0.0, 0.08, 30.0)
+
+
+@pytest.mark.parametrize("offset", [60.0, -60.0])
+def test_peak_outside_codes_1_to_126_fails(offset):
+    with pytest.raises(measure.MeasureError):
+        model_run.law_peak(0.40, 0.725, 0.0, 0.08, offset)
+
+
+def test_law_that_turns_over_fails():
+    with pytest.raises(measure.MeasureError):
+        model_run.law_peak(0.40, 0.80, -1e-4, 0.08, 0.0)
+
+
+def test_nearest_code_takes_the_lower_on_a_tie():
+    assert model_run.nearest_code(43.5) == 43
+    assert model_run.nearest_code(43.51) == 44
+    assert model_run.nearest_code(43.49) == 43
+
+
+def test_residual_is_taken_against_the_law_peak():
+    runs = [{"model_code": 63, "model_peak_code": 63, "law_peak": 44.85},
+            {"model_code": 45, "model_peak_code": 45, "law_peak": 44.85},
+            {"model_code": 82, "model_peak_code": 82, "law_peak": 82.35}]
+    assert model_run.worst_residual(runs) == 18
+    assert model_run.worst_residual(runs[::-1]) == 18
+    assert model_run.residual_counts(runs) == {0: 2, 18: 1}
+
+
+# ------------------------------------------------------------------------------
+# Parameters the model used
+# ------------------------------------------------------------------------------
+
+GIVEN = {"d_mid_ps": 0.402, "step_ps": 0.725, "cubic_ps": 5.9e-7, "d_peak_ps": 0.078,
+         "sigma_ps": 2.09, "offset_ps": 15.0, "t0_ns": 0.175, "tau_ps": 45.5,
+         "window_ns": 2.489, "seed": 3}
+
+
+def printed(parameters):
+    return "".join(f"model parameter {name} = {value}\n" for name, value in parameters.items())
+
+
+def test_parameters_used_are_checked():
+    model_run.check_parameters(GIVEN, model_run.parse_parameters(printed(GIVEN)))
+    with pytest.raises(measure.MeasureError):
+        model_run.check_parameters(GIVEN, model_run.parse_parameters(printed({**GIVEN, "step_ps": 1.45})))
+    missing = {name: value for name, value in GIVEN.items() if name != "seed"}
+    with pytest.raises(measure.MeasureError):
+        model_run.check_parameters(GIVEN, model_run.parse_parameters(printed(missing)))
+
+
+def test_garbled_or_doubled_parameter_line_fails():
+    with pytest.raises(measure.MeasureError):
+        model_run.parse_parameters("model parameter step_ps = 0.7x\n")
+    with pytest.raises(measure.MeasureError):
+        model_run.parse_parameters(printed(GIVEN) + "model parameter seed = 3\n")

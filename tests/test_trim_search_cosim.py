@@ -7,18 +7,22 @@ import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tb"))
+import logic  # noqa: E402
+
 DECK = ROOT / "tests" / "cases" / "trim_search_cosim.sp"
 WRAPPER = ROOT / "benches" / "lib" / "trim_search_cosim.spice"
 RTL = ROOT / "rtl" / "trim_search.sv"
 
 PERIOD = 5e-9
 RELEASE = 15e-9
-SEARCH_CYCLES = 126
+SEARCH_CYCLES = 133
 STARTUP = 6
 FIGURES = (
     "supply", "high_level", "async_code", "reset_code", "wait_code", "wait_done",
@@ -92,7 +96,8 @@ def vvp_path(tmp_path_factory):
     image = folder / "trim_search.vvp"
     build = subprocess.run(
         ["iverilog", "-g2012", "-Wall", f"-Ptrim_search.STARTUP_CYCLES={STARTUP}",
-         "-s", "trim_search", "-o", str(image), str(RTL)],
+         "-s", "trim_search", "-o", str(image), str(RTL)]
+        + [str(path) for path in logic.cell_models()],
         capture_output=True, text=True, timeout=60,
     )
     assert build.returncode == 0, build.stdout + build.stderr

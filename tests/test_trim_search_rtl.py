@@ -6,6 +6,7 @@
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -13,11 +14,13 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "trim_search_rtl.cases"
 SOURCES = [ROOT / "rtl" / "trim_search.sv", ROOT / "tb" / "trim_search_tb.sv"]
+sys.path.insert(0, str(ROOT / "tb"))
+import logic  # noqa: E402
 
-SEARCH_CYCLES = 126
+SEARCH_CYCLES = 133
 STARTUP_CYCLES = 4096
 SHORT_STARTUP = 3
-STEP_CYCLES = 18
+STEP_CYCLES = 19
 SETTLE_CYCLES = 2
 WINDOW = 16
 ABORT_CYCLES = 40
@@ -51,6 +54,8 @@ def lfsr_bits(seed, count):
     return bits
 
 
+# A bit driven for an edge is registered there and counted on the next edge,
+# so a step counts the bits driven for its positions 2 to 17 of 0 to 18.
 def stand_in(mode, param, edge, code, lfsr):
     sample = (edge - 1) % STEP_CYCLES - SETTLE_CYCLES
     if mode == "threshold":
@@ -76,7 +81,7 @@ def reference_search(mode, param, edges=SEARCH_CYCLES):
         for position in range(STEP_CYCLES):
             edge += 1
             value = stand_in(mode, param, edge, code, lfsr)
-            if position >= SETTLE_CYCLES:
+            if SETTLE_CYCLES <= position < SETTLE_CYCLES + WINDOW:
                 ones += value
             if position == STEP_CYCLES - 1:
                 counts.append(ones)
@@ -130,13 +135,15 @@ def simulation(request, tmp_path_factory):
     work = tmp_path_factory.mktemp("trim_search_rtl")
     image = work / "trim_search_tb.vvp"
     defines = [] if request.param is None else [f"-DSTARTUP={request.param}"]
+    models = logic.cell_models()
     build = subprocess.run(
         ["iverilog", "-g2012", "-Wall", *defines, "-s", "trim_search_tb", "-o", str(image)]
-        + [str(source) for source in SOURCES],
+        + [str(source) for source in SOURCES + models],
         capture_output=True, text=True, timeout=60,
     )
-    assert build.returncode == 0, build.stdout + build.stderr
-    assert "warning" not in (build.stdout + build.stderr).lower(), build.stderr
+    messages = build.stdout + build.stderr
+    assert build.returncode == 0, messages
+    assert not any("warning" in line.lower() for line in logic.own_messages(messages, models)), messages
     run = subprocess.run(
         ["vvp", "-n", str(image), f"+cases={CASES}"],
         capture_output=True, text=True, timeout=120, cwd=work,
@@ -174,7 +181,7 @@ def test_wait_holds_mid_code(simulation):
         assert match["wait_held"] == "1", f"code or done moved during the wait, {mode} {param}"
 
 
-def test_done_after_the_wait_and_126_cycles(simulation):
+def test_done_after_the_wait_and_the_search(simulation):
     cases, (_, results), wait = simulation
     for (mode, param), match in zip(cases, results):
         assert int(match["done_cycle"]) == wait + SEARCH_CYCLES, f"{mode} {param}"
@@ -240,12 +247,12 @@ def test_parser_rejects_truncated_output():
     cases = read_cases()
     good = ["POWERUP code=64 done=0 known=1", "WAIT cycles=3"]
     good += [
-        f"RESULT mode={mode} param={param} reset_code=64 reset_held=1 wait_held=1 done_cycle=129 "
+        f"RESULT mode={mode} param={param} reset_code=64 reset_held=1 wait_held=1 done_cycle=136 "
         f"final=0 held=1 known=1 done_early=0"
         for mode, param in cases
     ]
     good += ["ABORT cycles=40 code_before=16 code_after=64 done_after=0",
-             "RESTART after=2 done_cycle=129", f"SUMMARY cases={len(cases)}"]
+             "RESTART after=2 done_cycle=136", f"SUMMARY cases={len(cases)}"]
     parse_log("\n".join(good), cases)
     with pytest.raises(AssertionError):
         parse_log("\n".join(good[:-4]), cases)

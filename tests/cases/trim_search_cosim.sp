@@ -65,7 +65,7 @@ tran 50p 750n
 
 * instants after the release at 15 ns: last edge of the wait, end of step one
 let t_wait = 17.5n + (startup_cs - 1) * 5n + 2.5n
-let t_step = 17.5n + (startup_cs + 18) * 5n
+let t_step = 17.5n + (startup_cs + 19) * 5n
 let code = (v(code0) + 2*v(code1) + 4*v(code2) + 8*v(code3) + 16*v(code4) + 32*v(code5) + 64*v(code6)) / v(vdd)
 let done_ratio = v(done) / v(vdd)
 
