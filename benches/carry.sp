@@ -75,24 +75,32 @@ set slot = 0
 * ------------------------------------------------------------------------------
 * The second edge is measured. D there is about 2% larger than after many
 * cycles, but alike for the two codes of a pair, so the steps agree within
-* about 0.02 ps of the third edge.
+* about 0.02 ps of the third edge. Each code is set by altering the seven
+* levels that drive the code buffers, so the deck is parsed and its mismatch
+* drawn once; every transient starts from the operating point of its code.
 foreach pair 15 31 63 95
   let upper = $pair + 1
   set next = "$&upper"
-
-  alterparam code = $pair
-  reset
-  tran 20p 6.9n
-  meas tran skew trig v(in_a) val=half rise=2 targ v(in_b) val=half rise=2
-  let dpair[0] = skew * 1e12
-  destroy all
-
-  alterparam code = $next
-  reset
-  tran 20p 6.9n
-  meas tran skew trig v(in_a) val=half rise=2 targ v(in_b) val=half rise=2
-  let dpair[1] = skew * 1e12
-  destroy all
+  foreach codev $pair $next
+    let rest = $codev
+    let bit = 0
+    while bit < 7
+      set bitv = "$&bit"
+      let level = (rest - 2 * floor(rest / 2)) * $supply
+      set levelv = "$&level"
+      alter v.xcode.vc$bitv dc = $levelv
+      let rest = floor(rest / 2)
+      let bit = bit + 1
+    end
+    tran 20p 6.9n
+    meas tran skew trig v(in_a) val=half rise=2 targ v(in_b) val=half rise=2
+    if $codev = $pair
+      let dpair[0] = skew * 1e12
+    else
+      let dpair[1] = skew * 1e12
+    end
+    destroy all
+  end
 
   let steps[$slot] = dpair[1] - dpair[0]
   let step = dpair[1] - dpair[0]

@@ -88,8 +88,18 @@ while count < 40
   set codev = "$&next"
 
   if ran[$codev] = 0
-    alterparam code = $codev
-    reset
+    * the code is set by altering the seven levels that drive the code
+    * buffers, so the deck is parsed and its mismatch drawn once
+    let code_rest = $codev
+    let code_bit = 0
+    while code_bit < 7
+      set code_bitv = "$&code_bit"
+      let code_level = (code_rest - 2 * floor(code_rest / 2)) * $supply
+      set code_levelv = "$&code_level"
+      alter v.xcode.vc$code_bitv dc = $code_levelv
+      let code_rest = floor(code_rest / 2)
+      let code_bit = code_bit + 1
+    end
     tran 10p 10.6n 5n
     wrdata run_{$codev}.txt v(xcore.in_a) v(xcore.in_b) v(xcore.q) v(xcore.qb) v(xcore.strobe) v(bit)
     meas tran vbit find v(bit) at=10.4n

@@ -45,12 +45,14 @@ The table lists the pins of ``entropy_core`` and ``trim_search``.
    * - iref
      - input
      - current
-     - 8 uA into the pin from vdd, applied no later than the release of
-       rst_n
+     - 8 uA +/-5% into the pin from vdd, applied no later than the
+       release of rst_n
    * - clk
      - input
      - digital
-     - 200 MHz, 50% duty cycle, running from the release of rst_n
+     - 200 MHz, duty cycle 45 to 50% at mid-level, 10 to 90% transition at
+       most 100 ps, running from the release of rst_n; 30.3 fC a cycle into
+       the pin, 7.3 uW at 200 MHz and 1.2 V
    * - code0 to code6
      - input
      - digital
@@ -58,7 +60,8 @@ The table lists the pins of ``entropy_core`` and ``trim_search``.
    * - bit, bitb
      - output
      - digital
-     - raw bit and its complement, valid 4.0 ns after the rising edge
+     - raw bit and its complement, valid 4.0 ns after the rising edge;
+       ``trim_search`` registers bit on the next rising edge
    * - rst_n
      - input
      - digital
@@ -70,7 +73,9 @@ The table lists the pins of ``entropy_core`` and ``trim_search``.
 
 After the release of rst_n, ``trim_search`` holds code 64 with done low for
 4096 clock cycles (20.48 us), which covers the bias start-up, then searches
-for 126 cycles. done therefore rises 4222 cycles after the release. The
+for 133 cycles, seven steps of 19. done therefore rises 4229 cycles after
+the release, and the search's clock then stops at the kit's clock-gating
+cell. The
 slowest start-up of the bias to within 1% is 9.44 us, at ss, 1.08 V and
 105 C (section 5).
 
@@ -91,15 +96,15 @@ at 1.2 V and 27 C, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V,
    * - Temperature
      - -40 to 105 C
    * - Reference current iref
-     - 8 uA
+     - 8 uA +/-5%
    * - Clock
-     - 200 MHz
+     - 200 MHz, duty cycle 45 to 50%, 10 to 90% transition at most 100 ps
 
 4 Results
 =========
 
 The table gives the figures of the locked rows from the CI run of
-``signoff run signoff/entropy.toml`` at commit 206799b, with nand_latch and
+``signoff run signoff/entropy.toml`` at commit 8e22361, with nand_latch and
 delay_pair simulated from their extracted layouts and the other blocks from
 their schematics with estimated wire loads. The model figures come from the real-number model, whose parameters
 the ``search`` bench takes from block decks at the same corner. The worst
@@ -115,12 +120,12 @@ corner is given where a row holds at every corner.
      - Source
    * - trim_reach_low
      - at least 40 ps
-     - 42.36 ps
+     - 41.79 ps
      - ff_hot
      - extracted core, ``trim``
    * - trim_reach_high
      - at least 40 ps
-     - 41.67 ps
+     - 40.99 ps
      - ff_hot
      - extracted core, ``trim``
    * - trim_monotonic
@@ -130,13 +135,13 @@ corner is given where a row holds at every corner.
      - extracted core, ``trim``
    * - trim_step
      - at most 1.0 ps
-     - 0.838 ps
+     - 0.911 ps
      - ss_cold
      - extracted core, ``trim``
    * - peak_offset
      - sigma at most 10 ps
-     - 7.02 ps
-     - tt, 30 seeds
+     - 6.14 ps
+     - tt, 30 seeds, clock edge at the pin's limit
      - extracted core, ``resolution``
    * - search_residual
      - at most 2 codes
@@ -165,17 +170,17 @@ corner is given where a row holds at every corner.
      - model against extracted core, ``search``
    * - model_convergence
      - at most 2 codes
-     - 1
+     - 2
      - all
      - model, ``search``
    * - noise_sigma (stretch)
      - at least 0.5 ps
-     - 2.22 ps, an estimate from .noise
+     - 2.20 ps, an estimate from .noise
      - ff_hot
      - extracted core, ``search`` noise deck
    * - min_entropy (stretch)
      - at least 0.5 bit
-     - 0.29 bit
+     - 0.39 bit
      - ss_cold
      - model, ``search``
 
@@ -183,11 +188,44 @@ The rows of peak_near_zero, resolution_one_step, power, the logic and the
 flow, and the rows of the project's own, are given with their runs in the
 README, from the same run.
 
+Power
+-----
+The analog core and the logic draw from separate figures, and neither
+includes the other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power
+     - Conditions and source
+   * - analog core, ``entropy_core``
+     - 246.0 uW (row power, at most 250 uW)
+     - tt, 1.2 V, iref 8.4 uA (the high end of the pin), code 64 with
+       seeded noise so that the bit changed in 44% of 100 measured cycles;
+       extracted core, ``power`` bench of the same run
+   * - analog core at the nominal iref
+     - 241.9 uW
+     - as above with iref 8 uA; ``signoff sim`` of the ``power`` bench,
+       outside CI (design notes 2.25)
+   * - clock pin of the core
+     - 30.3 fC a cycle, 7.3 uW
+     - 200 MHz, 1.2 V, edge at the pin's limit, not in the row; ``power``
+       bench of the same run
+   * - logic, ``trim_search``
+     - 5.33 uW (row logic_power, at most 10 uW)
+     - streaming after done with its clock gated, kit's typical Liberty at
+       1.2 V and 25 C, activity from a VCD of the routed netlist around the
+       model; ``flow`` bench of the same run
+
+The core's power by block is in design notes 2.25.
+
 5 Curves
 ========
 
 The curves are written by ``doc/plots.py`` from the ``search`` bench run
-folders of the three corners. The resolution time against D comes from a
+folders of the three corners in the CI run at commit 8e22361, drawn blocks
+extracted. The resolution time against D comes from a
 sweep of the latch alone over decades of D about its own peak, at tt on the
 extracted latch. It shows the peak at D_peak and an exponential flank on
 each side, whose slope is the regeneration time constant.
@@ -277,6 +315,11 @@ The noise is an estimate from .noise, since ngspice has no transient device
 noise, and the latch's own noise is not estimated. The DAC, the bias mirror,
 the splitter and the StrongARM are schematic with estimated wire loads. The
 crossings of the ranges are run on the trim, bias, start-up, latch and
-StrongARM benches only (design notes 7.1). The search under mismatch is run
-at tt on six seeds, outside CI (design notes 7.2). No post-processor or
-health test of the raw stream is part of this IP.
+StrongARM benches only, and were run before this version's changes to the
+bias feed, the DAC diode, chain S of the splitter and the trim bench (design
+notes 7.1). The search under mismatch is run at tt on six seeds, outside CI,
+also before those changes (design notes 7.2). The power at the nominal iref
+and the split by block come from runs outside CI (design notes 2.25). No
+tracking mode, post-processor or health test of the raw stream is part of
+this IP, so D drifts with temperature and supply after the search (review
+finding R54).

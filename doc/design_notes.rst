@@ -529,6 +529,125 @@ leaves a spread of sqrt(63) units at three of the four carries, which by the
 same figures gives about 1.1 ps at the worst of 30 seeds, an estimate that
 was not run.
 
+2.25 Power on a toggling stream
+-------------------------------
+The ``power`` bench held code 64 with no noise, so the bit never changed and
+the StrongARM's slave, ``bit``, ``bitb`` and their load never switched
+(review finding R41). It now holds code 64 with a seeded noise current into
+tail_a (trrandom, seed 7) sized so that it moves D by the fresh sigma of
+2.09 ps, and it prints the fraction of the 100 measured cycles in which the
+bit changed. iref runs at 8.4 uA, the high end of the pin's +/-5% (R56), and
+the clock comes from the bench's own supply at the pin's limits, so the
+charge into the clock pin is printed apart from the row. On that stream the
+core drew 253.3 uW at tt against the 250 uW row (``signoff sim`` of the
+``power`` bench, drawn blocks extracted), so the row failed.
+
+The supply current by block, from ``make power-split`` (a copy of the core
+with one supply pin a block, ``benches/power_split.sp``), showed 13.3 uW in
+the bias mirror, most of it the pull-up bias: 20 tail units, 8 uA, fed the
+PMOS diode that sets bias_p, although the pull-ups only need its voltage.
+The feed is now 4 tail units, 1.6 uA, into a diode of the same width and
+five times the length (8 um by 20 um, 16 fingers), which keeps Vsg and so
+the pull-up strength, and gives bias_p five times the gate capacitance to
+hold it against the kickback of the pull-up gates. The race path is not
+touched. The table gives the split on the final netlists, with the 42-unit
+DAC diode of note 2.26 and the wider chain S of note 2.27 (``make
+power-split`` at tt, iref 8.4 uA, toggle fraction 0.44, drawn blocks
+extracted).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Power
+   * - toggle_splitter
+     - 51.69 uW
+   * - bias_mirror
+     - 4.97 uW
+   * - trim_dac
+     - below 0.001 uW
+   * - delay_pair
+     - 167.17 uW
+   * - nand_latch
+     - 4.96 uW
+   * - strongarm_ff
+     - 7.08 uW
+   * - iref pin (8.4 uA at 1.2 V)
+     - 10.17 uW
+   * - total
+     - 246.03 uW
+
+Right after the cut, before those two changes, the ``power`` bench gave
+245.16 uW, with the bias mirror at 5.08 uW against 13.3 uW before the cut.
+On the final netlists it gave 246.03 uW at tt with iref at 8.4 uA, a toggle
+fraction of 0.44, and 30.34 fC a cycle into the clock pin, 7.28 uW at
+200 MHz and 1.2 V, which the row does not include (``signoff sim`` of the
+``power`` bench, drawn blocks extracted). At the nominal 8 uA it gave
+241.86 uW. That is more than the 237.5 uW that scaling the row's 250 uW by
+8/8.4 would give, since the splitter, the latch and the StrongARM, 63.7 uW
+of the split, switch on the clock and do not follow iref; the row itself is
+judged at 8.4 uA. With the cut, ``signoff sim`` of the ``startup`` bench gave
+7.84 us at ss_cold and 8.29 us at ff_hot (8.15, 7.85 and 8.32 us at tt,
+ss_cold and ff_hot before it, note 2.23), and 7.90 and 8.42 us with the
+42-unit DAC diode.
+
+2.26 Trim reach at ff_hot once settled
+--------------------------------------
+The ``trim`` bench that reads settled D (note 4.11) gave a reach of 40.19
+and 39.42 ps at ff_hot, so trim_reach_high failed by 0.58 ps, as review
+finding R43 foresaw; tt gave 43.89 and 43.00 ps and ss_cold 49.24 and
+48.26 ps, with a largest step of 0.881 ps at ss_cold (``signoff sim`` of the
+``trim`` bench, drawn blocks extracted, 44-unit DAC diode). The DAC diode
+went from 44 to 42 units, which raises every DAC unit by 4.8%: the reach at
+ff_hot by about 1.9 ps and the step at ss_cold to about 0.92 ps, the
+balance of note 2.23 moved by one step of the diode. The bench then gave a
+reach of 45.85 and 44.94 ps at tt, 51.31 and 50.30 ps at ss_cold and 41.88
+and 41.07 ps at ff_hot, no reversal, and a largest step of 0.844, 0.911 and
+0.789 ps (``signoff sim`` of the ``trim`` bench, drawn blocks extracted,
+before the pull-up diode change of note 2.27). The reach at ff_hot kept
+1.07 ps of margin, and the step at ss_cold 0.089 ps. With the pull-up diode
+and chain S of note 2.27 as well, the CI run at commit 8e22361 gave a reach
+of 45.76 and 44.84 ps at tt, 51.19 and 50.19 ps at ss_cold and 41.79 and
+40.99 ps at ff_hot, and a largest step of 0.841, 0.911 and 0.789 ps
+(``trim`` bench, drawn blocks extracted). trim_reach_high at ff_hot keeps
+0.99 ps of margin, under 1 ps, the one row of the trim with a margin that
+small. One more step of the diode, 4.8% on every unit, would add about
+1.9 ps to that reach but bring the step at ss_cold to about 0.955 ps, and the
+carry steps further over their row, so the diode stays at 42 units. The
+``bias`` bench then gave unit_ratio 2.02%, 2.59% and 2.14% at tt, ss_cold
+and ff_hot against the new share of iref/336 (schematic). The carry steps
+grow with the unit, so carry_step, already unmet, grows by about 5% too.
+
+2.27 Bit setup after the pull-up bias cut
+----------------------------------------
+With the cut of note 2.25 and the clock at the pin's slowest edge, the
+``search`` bench at ss_cold gave bit_setup 4.032 ns against 4.0 ns (``signoff
+sim`` of the ``search`` bench, drawn blocks extracted). The strobe rises when
+the replica stage S has pulled its starved node up after the falling clock
+edge. Copies of the search bench's sweep deck at code 64 put the strobe
+1.168 ns after the falling edge at ss_cold with the old pull-up bias and
+1.196 ns with the cut one: the long diode of the same W/L at a fifth of the
+current gave a slightly weaker bias_p.
+
+The first attempt made bias_p stronger with a longer diode. With the diode
+20, 24, 27 and 30 um long the copies gave 1.196, 1.147, 1.121 and 1.101 ns
+from the falling edge to the strobe at ss_cold, and a strobe window of
+2.267, 2.216, 2.187 and 2.165 ns at tt, whose worst is at the 45% end of the
+duty range. A 26 um diode met bit_setup at 3.963 ns (``signoff sim`` of the
+``search`` bench at ss_cold), but bias_p also feeds the cascode bias and the
+rest rail of the delay pair, and D at the second edge at ss_cold shrank by
+about 8% (a step of 0.758 ps from the model's trim path, against 0.789 ps
+before with a 4.8% smaller DAC unit), and model_law rose from 0.055 to
+0.227 steps. That moves the race path, so it was not kept.
+
+The strobe's delay after the falling clock is mostly the first inverter of
+chain S pulling split_s up from a slow clock edge. Copies with that PMOS 2,
+4 and 6 um wide gave 1.196, 1.142 and 1.118 ns at ss_cold and a window of
+2.267, 2.233 and 2.218 ns at tt; a wider second NMOS gave nothing. The PMOS
+is now 6 um. Chains A and B, whose difference is D, are untouched; chain S
+times only the strobe and the precharge. The clock pin takes the extra
+4 um of gate.
+
 3 Logic and co-simulation
 =========================
 
@@ -661,6 +780,65 @@ rerun of note 7.2 passed. A first whole-circuit run of the model stage also
 stopped, since the strobe window was taken from the sweep, whose
 transients end before the strobe rises. It is now taken from the stream
 cycles of the whole-circuit run (note 8.1).
+
+4.11 Trim code read before it settled
+-------------------------------------
+The ``trim`` bench ran each code from its own operating point and read D at
+the second rising edge, while the slow nodes of the bias and the pair were
+still moving by about 0.02 ps an edge (review finding R43, and note 4.5).
+Running each code for ten edges from its operating point would have cost
+about five times the bench's CPU time, so the bench now runs once: code 0
+holds for 30 rises, then a counter of kit buffers steps the code up one
+code every two cycles, 2 ns before a rise, and each code is read at the
+second rise after its step. A first version stepped every cycle and read
+the first rise. ``make trim-settle`` (``benches/trim_settle.sp``, code 62
+held for 30 rises, then 63, 64 and 65 for 6 rises each) showed why that was
+wrong: at the first rise after a step D was still up to 0.81 ps from its
+value four rises later, at the 63 to 64 step where every bit moves, while
+at the second rise it was within 0.0062 ps of the sixth, about 0.003 ps an
+edge, and with code 62 held D moved by at most 0.0004 ps an edge from rise
+26 to 30 (``make trim-settle`` at tt on the final netlists, drawn blocks
+extracted; 0.76, 0.0061 and 0.0002 ps before the DAC and splitter changes).
+The clock of the bench alternates between the ends of the duty range and
+every rise read follows a cycle at 50%; D after a 45% cycle differed by
+about 0.02 ps in the same runs. The bench prints settle_ps, the change of D per rise at code 0 before
+its read. The trim_search logic waits three cycles after each code step for
+the same reason, so the first bit it counts was decided at the second rise
+after the step.
+
+The bench's run takes about 1470 to 1490 s of CPU time a corner, against
+about 12 minutes a corner for the 128 short runs it replaces (from the time
+stamps of the CI run of note 5.9); a transient with a larger
+largest step (60 or 100 ps in place of 20 ps) took the same CPU time, since
+the step is held by the circuit's own activity, and moved the figures by less
+than 0.05 ps (copies of the tt deck).
+
+4.12 Time step at the end of the resolution transient
+-----------------------------------------------------
+With the clock from ``benches/lib/clock_drive.spice`` in place of a kit
+buffer, the ``resolution`` bench's transient to 10.9 ns stopped at its last
+point with a time step of 1.25e-23 s on vdd, for some codes at tt and in 27
+of 30 mismatch seeds, and each such run was voided (``signoff sim`` of the
+``resolution`` bench). The circuit is quiet there; the figures measured
+before the end were right. Copies of the deck for mismatch seed 1 at code
+127 failed with the transient ending at 10.8, 10.9, 10.95 and 11.0 ns and ran
+through at 10.5, 10.6, 10.7, 11.2 and 11.5 ns, so an end within about
+0.2 ns before the clock source's next rise at 11 ns trips it. The bench
+now ends at 10.6 ns, 0.2 ns after the bit is read. No other bench has
+shown the failure in the runs named in these notes.
+
+4.13 Model trim path after the trim bench changed
+-------------------------------------------------
+The model's trim path ran the ``trim`` deck with its control replaced by a
+loop of alterparam over five codes. The new ``trim`` deck has no code
+parameter, so ngspice printed "parameter 'code' not found" for each code,
+went on, and exited 0; every code gave the same D, and only the law's own
+check stopped the ``search`` bench ("the trim law does not rise"). The
+model's trim path now runs ``benches/trim_codes.sp``, which shares the trim
+path and its loads with the ``trim`` bench through
+``benches/lib/trim_path.spice``, and the search bench's ngspice runs fail
+on any error line that ngspice prints (a test in ``tests/test_search.py``
+runs a deck with that alterparam and must fail).
 
 5 Review runs
 =============
@@ -836,6 +1014,30 @@ commit d4883c8, with that change, took 2044 s (34.1 minutes) of wall time and
 then share the machine at once. On a 2-core machine the run would take about
 95 minutes, an estimate within CI's 120-minute limit, and the miss stands in
 ``signoff/pending``.
+
+5.10 CI time with the settled trim read and the toggling stream
+---------------------------------------------------------------
+The run of ``.ci/run`` on a clean clone at commit 8e22361, alone on the
+machine's 8 cores, took 2145 s (35.7 minutes) of wall time and 189.6
+CPU-minutes (188.3 user and 1.3 system), as printed by its own closing
+``times`` line, against 30 minutes and 150 CPU-minutes, 6.0 CPU-minutes more
+than the run at commit d4883c8. From the time stamps of its run folders the
+``carry`` bench took 52.8 minutes for its 63 runs, the ``trim`` bench 42.0
+minutes over its three corners (its guarded edges at every read, note 4.11),
+the ``search`` bench 22.5 and the ``resolution`` bench 21.9 minutes, and the
+planted fault ``latch_inputs_crossed`` 14.4 minutes.
+
+The ``carry`` and ``resolution`` decks set each code with alterparam and
+reset, which expanded and parsed the whole netlist again before every
+transient: about 1.0 s of the 6 s of each 6.9 ns transient of the ``carry``
+deck (ngspice's rusage). Both now alter the seven sources of the code
+drivers and run the next transient from its own operating point without a
+reset. A ``carry`` run at tt went from 50.0 to 40.8 s and a ``resolution``
+run at tt from 37.8 to 33.2 s (``signoff sim``, one core, alone), with the
+same printed figures: the 30 samples of the ``carry`` bench at ss_cold and
+of the ``resolution`` bench at tt gave the same carry_step_max_ps,
+peak_offset_ps and strobe_lead_ns to the last printed digit as the CI run at
+commit 8e22361, so the mismatch draw is the same with and without the reset.
 
 6 Layout
 ========
@@ -1207,3 +1409,83 @@ now makes its own tracks at 0.48 um by 0.42 um, and one run took 68.5 s of
 wall time and 82.7 s of CPU time, with a worst setup slack of 2.765 ns, a
 worst hold slack of 0.182 ns at the fast corner and no route or antenna
 violation (``python3 flow/flow.py``).
+
+8.7 Model rows that can fail
+----------------------------
+The model had typed-in tt values and took each parameter from a plusarg
+that could be missing, so a run with no plusarg passed every model row
+(review findings R44 to R47). ``model/entropy_model.sv`` now has no default:
+a missing or unparsed plusarg stops the run with a fatal error, and the
+model prints every value it used. ``tests/test_model.py`` drops each
+plusarg in turn, garbles some, and runs a law without its offset; each must
+fail. The peak of each noisy run now comes from the parameters by its own
+formula (``law_peak`` in ``benches/model_run.py``, the cubic term included)
+and must lie within codes 1 to 126, and model_convergence is the worst
+residual over the 20 seeds of min_entropy at each of the four offsets, 80
+searches a corner. The row model_law compares the model's trim law with D
+of the whole-circuit sweep at its nine codes, in steps of the law. The
+logic bench's noisy cases run at sigmas of 1.0, 2.1 and 3.0 ps about the
+estimate of 2.08 ps, and ``model/typical.args`` holds the tt figures the
+bench takes, typed in from the ``search`` run named below.
+
+At tt the ``search`` bench gave model_law 0.145 steps, model_code_delta 0,
+model_peak_delta_codes 0 and a worst residual of 2 codes, at the row's
+limit: over the 80 noisy searches 31 ended on the peak's code, 40 one code
+off and 9 two codes off (``signoff sim`` of the ``search`` bench at tt,
+drawn blocks extracted, 44-unit DAC diode). The residual in codes scales as
+the noise over the step; the search stays seven steps of 16 bits from
+mid-code, so no attempt on the row was made in this version. The CI run at
+commit 8e22361 (``search`` bench, drawn blocks extracted, 42-unit DAC diode)
+gave a worst residual of 2 codes at every corner, met at the limit, and over
+the 80 noisy searches of each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 codes
+     - 1 code
+     - 2 codes
+     - model_law
+   * - tt
+     - 29
+     - 44
+     - 7
+     - 0.154 steps
+   * - ss_cold
+     - 37
+     - 41
+     - 2
+     - 0.055 steps
+   * - ff_hot
+     - 33
+     - 41
+     - 6
+     - 0.062 steps
+
+No search ended 3 codes or more off, so the row holds and no pending row is
+needed; with 15 of 240 searches at 2 codes it has no margin.
+
+8.8 Clock gate, bit register and the logic's power
+--------------------------------------------------
+``trim_search`` clocked 38 flip-flops at 200 MHz after done (R42). Every
+flop now runs on the output of the kit's clock-gating cell sg13g2_lgcp_1,
+enabled by the inverted done flop, so the search's clock stops once done
+is set; the asynchronous reset clears done and opens the gate. raw_bit may
+settle 4.0 ns after the edge (the row bit_setup), so it passes through one
+flop before the tally (R48), a step takes 19 cycles and the search 133, and
+the search waits three cycles after each code step, so the first bit it
+counts was decided at the second rise after the step (note 4.11). The flow
+constrains raw_bit with an input delay of 4.0 ns at most and 2.1 ns at
+least. The duty cycle moves the bit's arrival one for one (R53), so the
+pins give 45 to 50% and the search bench alternates cycles at both ends;
+bit_setup is the worse of the two.
+
+The flow now also runs the routed netlist around the model in Icarus
+(``tb/power_tb.sv``) through the search and 2000 cycles of stream after
+done, and reports the power of ``trim_search`` at tt from the kit's typical
+Liberty (1.2 V, 25 C) with the activity of that VCD. The run gave 5.33 uW,
+with raw_bit changing in 48.6% of the stream cycles, a worst setup slack of
+1.088 ns and a worst hold slack of 0.180 ns at the fast corner, and no route
+violation (``signoff sim`` of the ``flow`` bench). The analog core's power,
+the row power, does not include it.

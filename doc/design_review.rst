@@ -12,7 +12,12 @@ tail sources, the new restoring inverter and a trial reference at the tail
 level added R29 to R36, of which R30 to R34 came from a reviewer's decks
 against the requirements and the changed plan. The closing of the carry and
 unit-ratio rows, the model stage and its CPU time added R37 to R40, found in
-the runs named with them. The table below gives the
+the runs named with them. A review of the netlists, benches, layout, model
+and flow once the drawn core and the model ran in CI added R41 to R56 and
+R65; R49 to R51, on the layout, its rule script and planted fault, and R54,
+on drift after the search, are not taken up yet and stand in
+``signoff/pending``. R57 to R64 came from a review of the plan for a
+tracking mode and health tests, which are not built. The table below gives the
 case, its severity, the fix taken and the test or run that covers it. A row
 of the project's own configuration is named as ``BENCH.FIGURE``.
 
@@ -41,8 +46,9 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - blocks trim_reach_low and trim_reach_high
      - Exact law in the budget, base current 14.4 uA, full scale 2.8 uA,
        LSB set from the simulated dD/dI.
-     - ``trim`` bench at the three corners. The crossing at ff, 1.08 V and
-       105 C is not run yet and is listed in ``signoff/pending``.
+     - ``trim`` bench at the three corners; ``make crossings`` ran it at
+       five crossings, ff at 1.08 V and 105 C among them, on the earlier
+       trim bench that read the second edge (design notes 7.1).
    * - R3
      - A strobe replica at the same current as A and B fires together with the
        latch reset, so the StrongARM evaluates while q and qb return high.
@@ -52,17 +58,21 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - Rows strobe_window (at least 2.1 ns) and strobe_lead (at least 0.1 ns)
        from the ``resolution`` bench at the three corners, and their rows
        strobe_window_mismatch and strobe_lead_mismatch over the 30 seeds at
-       tt. The sf and fs crossings are not run yet.
+       tt. ``make crossings`` runs the trim, bias, start-up, latch and
+       StrongARM benches at the sf and fs crossings, not the
+       ``resolution`` bench of these rows (design notes 7.1).
    * - R4
      - With the kit's mismatch the first plan's current sources, trip point
        and PMOS outputs gave about 12 ps of peak offset against the 10 ps row.
      - blocks peak_offset
      - D0 cut to 280 ps, one shared tail gate, tails of 50 um2, half of the
        node capacitance in the restoring gate.
-     - 30-seed run of peak_offset on the ``resolution`` bench at tt. It gave
-       12.08 ps on the schematic, so the row is unmet and stands in
-       ``signoff/pending`` (design notes 2.11). The per-group mismatch run of
-       the delay pair is not run yet.
+     - 30-seed run of peak_offset on the ``resolution`` bench at tt. The
+       first cut gave 12.08 ps on the schematic (design notes 2.11); after
+       the redesign of the race path (design notes 2.13, 2.14, with the
+       per-group mismatch run ``make mismatch-groups``) the row is met on
+       the extracted core, 6.14 ps over the 30 seeds at tt (CI run at commit
+       8e22361), with the clock edge at the pin's limit.
    * - R5
      - Per-side diodes put 0.5 pF on the bias gates and settled over 5 to
        12 ns, so a sweep changing code every 10 ns read the carry as a
@@ -233,9 +243,13 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        carry 27.1 uA rather than 28.8 uA and the DAC-to-tail ratio is 6 to
        12% above its whole-number value over the corners.
      - degrades unit_ratio
-     - Not fixed. Wider and shorter tail units restored saturation but
-       raised the gain spread to 1.67 to 1.70 (design notes 2.16).
-     - Row unit_ratio, listed unmet in ``signoff/pending``.
+     - Not fixed in the tails. Wider and shorter tail units restored
+       saturation but raised the gain spread to 1.67 to 1.70 (design notes
+       2.16). The DAC is now fed at the tail level (R38), which meets the
+       row.
+     - Row unit_ratio at the three corners: 2.02%, 2.59% and 2.14% at tt,
+       ss_cold and ff_hot (``signoff sim`` of the ``bias`` bench, design
+       notes 2.26).
    * - R25
      - The PMOS feeding the rest-rail diodes has 38 mV across it at ss_cold,
        so the rail follows VDD there rather than the diode stack.
@@ -278,9 +292,9 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        ff_hot, because the DAC sinks work at the tail level while the DAC
        diode works at bias_dac, about 2% per 100 mV.
      - major for unit_ratio
-     - None in this version. The trial reference was not kept (R32), and the
-       row stays unmet.
-     - Row unit_ratio, listed unmet in ``signoff/pending``.
+     - The trial reference was not kept (R32); the DAC feed at the tail
+       level of R38 meets the row.
+     - Row unit_ratio at the three corners (R24).
    * - R31
      - The start-up bench fed iref from an ideal source with 10 Mohm across
        it, so the pin rose to 6.4 V during start-up and 70 nA flowed before
@@ -349,11 +363,11 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        corner, and the model stage adds block decks to each run, which
        pushes CI past its CPU budget.
      - degrades the CI budget
-     - The model's latch bisection has 8 steps, the trim bench and the
-       model's trim path take D at the second edge (design notes 8.5), and
-       the block decks run beside the whole-circuit run. CI still took
-       183.6 CPU-minutes at commit d4883c8, which stands in
-       ``signoff/pending``.
+     - The model's latch bisection has 8 steps, the model's trim path takes
+       D at the second edge (design notes 8.5), and the block decks run
+       beside the whole-circuit run. CI still took 183.6 CPU-minutes at
+       commit d4883c8. The trim bench now reads settled D in one longer run
+       (R43), and the CI time stands in ``signoff/pending``.
      - The CI run's closing times line (design notes 5.9).
    * - R40
      - With a fresh sigma of about three steps, the last decisions of the
@@ -363,3 +377,216 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - None in the circuit: the search is fixed at 16 bits a step. A final
        choice between the code and its neighbour is a later mode.
      - Row model_convergence at every corner (design notes 8.3).
+   * - R41
+     - The power bench held code 64 with no noise, so the bit never changed
+       and the StrongARM's slave and the bit's load never switched; a
+       random stream adds about 2.1 uW, and the charge into the clock pin
+       was stated nowhere.
+     - blocks power
+     - The bench holds code 64 with a seeded noise current (trrandom, seed
+       7) sized from the fresh sigma of .noise, prints the fraction of
+       cycles in which the bit changed (0.44), and prints the clock pin's
+       charge apart. On that stream the core drew 253.3 uW at iref 8.4 uA;
+       the pull-up bias feed was cut from 20 to 4 tail units, found from
+       the supply current by block (design notes 2.25). The bit_setup miss
+       that followed was answered in splitter chain S, not in the bias
+       (design notes 2.27).
+     - Row power (``power.total_uw``) at tt with iref at 8.4 uA;
+       ``make power-split`` outside CI.
+   * - R42
+     - ``trim_search`` kept 38 flip-flops clocked at 200 MHz after done,
+       about 190 to 270 uW by the kit's Liberty, an estimate.
+     - degrades the IP's power in use
+     - The search clocks every flop through the kit's clock-gating cell
+       sg13g2_lgcp_1, enabled by the inverted done flop. The flow reports
+       the logic's power at tt from the kit's typical Liberty, with
+       activity from a VCD of the routed netlist around the model streaming
+       after done.
+     - Rows logic_power (``flow.logic_power_uw``, at most 10 uW),
+       logic_bench and logic_reset.
+   * - R43
+     - The trim bench read D at the second edge after each code's operating
+       point, while D still moved about 0.02 ps an edge, so the settled
+       reach at ff_hot was about 41.0 ps, not 41.67 ps.
+     - weakens trim_reach
+     - One run: code 0 settles for 30 rises, a counter steps the code every
+       two cycles, and each code is read at the second rise after its step,
+       which ``make trim-settle`` shows within 0.006 ps of the sixth (design
+       notes 4.11). A read at the first rise was tried first and was up to
+       0.8 ps off. The DAC diode went from 44 to 42 units to keep the reach
+       at ff_hot (design notes 2.26); the CI run at commit 8e22361 gave
+       40.99 ps there, 0.99 ps of margin.
+     - Trim rows at the three corners; ``trim.settle_ps`` printed;
+       ``make trim-settle`` outside CI.
+   * - R44
+     - The model started from typed-in tt values and fell back on them
+       silently when a plusarg was missing, so runs with no parameters
+       passed every model row.
+     - blocks model_code, model_peak, model_convergence
+     - No parameter has a default: a missing or unparsed plusarg is a fatal
+       error and the model prints every value it used. A row of the
+       project's own compares the model's trim law with D of the
+       whole-circuit sweep at its nine codes.
+     - ``tests/test_model.py`` (a dropped or garbled plusarg must fail);
+       row model_law (``search.model_law_error_steps`` at most 0.25) at the
+       three corners.
+   * - R45
+     - model_convergence measured the residual against the model's own peak
+       from the same law, so a law without its offset still passed.
+     - blocks model_convergence
+     - The peak of each offset run comes from the parameters by its own
+       formula, 64 - (offset + d_mid - d_peak) / step with the cubic term,
+       and must lie within codes 1 to 126.
+     - ``tests/test_model.py`` (a law without the offset must fail) and
+       ``tests/test_model_run.py``.
+   * - R46
+     - model_convergence ran one noise seed, and the logic bench's noisy
+       cases ran at 1.0 ps against a simulated 2.09 ps.
+     - blocks model_convergence, honestly measured
+     - The row takes the worst over the 20 seeds of min_entropy at each of
+       the four offsets, and the search bench prints the residual's
+       distribution. The logic bench's noisy cases run at 1.0, 2.1 and
+       3.0 ps.
+     - Row model_convergence at the three corners; the logic bench.
+   * - R47
+     - The planted model fault moves only the transistors, and nothing
+       plants a slip on the path from the block decks to the model.
+     - minor
+     - The tests of R44 cover that path. A slip in a block deck fails the
+       law row or the model's own checks (a trim deck whose code does not
+       move stopped the search bench with "the trim law does not rise",
+       design notes 4.13), and ngspice error lines now fail the bench.
+       The present fault moves model_code (design notes 8.4).
+     - The R44 tests, ``tests/test_search.py``, and the fault
+       latch_inputs_crossed in CI.
+   * - R48
+     - The flow constrained raw_bit 1.0 ns after the edge while bit_setup
+       allows 4.0 ns, and at 4.0 ns the path to the code kept 0.005 ns.
+     - weakens flow_setup on the real path
+     - raw_bit passes through one flop before the tally, and the flow sets
+       its input delay at 4.0 ns. The search waits three cycles after each
+       code step, so every bit counted was still decided two rises after
+       the step.
+     - Rows flow_setup and flow_hold; the logic bench.
+   * - R49
+     - The delay stages are mirrored about the cell's axis, not
+       common-centroid: A and B devices sit 8 to 39 um apart, and the tail
+       rows give A and B unequal neighbours.
+     - weakens peak_offset on silicon
+     - Not fixed yet: the delay pair keeps its mirrored layout, and the
+       item stands in ``signoff/pending`` (review_layout_centroid).
+     - None yet.
+   * - R50
+     - ``layout/rules.py`` misses a wide-metal violation beside a broken
+       edge and counts untapped P+ islands as ties.
+     - weakens the rule measurement
+     - Not fixed yet; in ``signoff/pending`` (review_rule_script).
+     - None yet.
+   * - R51
+     - The planted layout fault moves a tie by a jump no designer makes.
+     - minor
+     - Not changed yet; in ``signoff/pending`` (review_layout_fault).
+     - None yet.
+   * - R52
+     - ``benches/judge_search.py`` judged the search figures against the
+       limits, a second judge of what the sign-off checks.
+     - minor
+     - Removed. ``make`` runs ``signoff sim`` on the search bench at tt,
+       prints its figures and takes its verdict from the exit status.
+     - ``make`` on a fresh clone.
+   * - R53
+     - The strobe follows the falling clock edge, so the bit's arrival
+       follows the duty cycle; the pins gave only 50%.
+     - weakens bit_setup and the logic's setup in use
+     - The pins give a duty cycle of 45 to 50%, and the benches alternate
+       cycles at both ends, so bit_setup is the worse of the two. With R48
+       the bit is registered before the search logic.
+     - Row bit_setup (``search.bit_setup_ns``) at the three corners.
+   * - R54
+     - After the search the code holds while D drifts with temperature and
+       supply under mismatch, by up to 2.9 ps, which biases the bits.
+     - degrades the entropy in use; no row covers it
+     - Not built yet: no tracking mode or health test; in
+       ``signoff/pending`` (review_drift).
+     - None yet.
+   * - R55
+     - Clock slew turns into offset through the splitter, and the pins gave
+       no limit on the clock's transition.
+     - weakens peak_offset in use
+     - The pins allow at most 100 ps from 10 to 90%, and every bench drives
+       clk from ``benches/lib/clock_drive.spice`` with that edge. With it
+       the ``resolution`` transients first failed at their last point; they
+       now end at 10.95 ns (design notes 4.12).
+     - Row peak_offset over the 30 seeds at tt, extracted.
+   * - R56
+     - iref had no tolerance, and power follows it; entries of this table
+       were out of date.
+     - weakens power in use; minor for the table
+     - iref is 8 uA +/-5% on the pins and the power bench runs at 8.4 uA.
+       The entries R2, R3, R4, R24, R30 and R39 now say what is run and
+       met.
+     - Row power at 8.4 uA; this table.
+   * - R57
+     - Health-test cutoffs at alpha = 2^-20 fail a good source within seconds.
+     - on the tracking and health-test plan
+     - None in this version: the tracking mode, health tests and
+       conditioning are not built, and the specification leaves them to
+       later work.
+     - None yet.
+   * - R58
+     - A start-up test of 1024 samples before tracking judges the search's code.
+     - on the tracking and health-test plan
+     - None in this version: the tracking mode, health tests and
+       conditioning are not built, and the specification leaves them to
+       later work.
+     - None yet.
+   * - R59
+     - A tracking band of 48 counts leaves the code 0.7 step off too often.
+     - on the tracking and health-test plan
+     - None in this version: the tracking mode, health tests and
+       conditioning are not built, and the specification leaves them to
+       later work.
+     - None yet.
+   * - R60
+     - The tracking loop moves at most one step a window, slower than a fast drift.
+     - on the tracking and health-test plan
+     - None in this version: the tracking mode, health tests and
+       conditioning are not built, and the specification leaves them to
+       later work.
+     - None yet.
+   * - R61
+     - Health-test cutoffs off by one escape the listed checks.
+     - on the tracking and health-test plan
+     - None in this version: the tracking mode, health tests and
+       conditioning are not built, and the specification leaves them to
+       later work.
+     - None yet.
+   * - R62
+     - A biased stream is caught within one window in only about 95% of windows.
+     - on the tracking and health-test plan
+     - None in this version: the tracking mode, health tests and
+       conditioning are not built, and the specification leaves them to
+       later work.
+     - None yet.
+   * - R63
+     - XOR figures of the conditioning were wrong for an even count of bits.
+     - on the tracking and health-test plan
+     - None in this version: the tracking mode, health tests and
+       conditioning are not built, and the specification leaves them to
+       later work.
+     - None yet.
+   * - R64
+     - The min-entropy after a search 4 codes off was overstated.
+     - on the tracking and health-test plan
+     - None in this version: the tracking mode, health tests and
+       conditioning are not built, and the specification leaves them to
+       later work.
+     - None yet.
+   * - R65
+     - A power bench with codes alternating across the flip point would
+       flip all seven code bits and the slave every cycle, about 7 uW too
+       much.
+     - blocks an honest power row
+     - Not done: the power bench holds one code and moves D with seeded
+       noise (R41).
+     - Row power; its toggle fraction.

@@ -2,7 +2,8 @@
 * code_drive.spice    Trim code bits through kit buffers
 * ==============================================================================
 * The bit levels follow the instance's code, so alterparam of the deck's code
-* followed by reset moves them.
+* followed by reset moves them. A deck that steps many codes instead alters the
+* seven sources Vc0 to Vc6 of its instance to 0 or vdd, which needs no reset.
 
 .subckt code_drive code0 code1 code2 code3 code4 code5 code6 vdd vss code=64
 Vc0    c0_g   vss    {vdd*(floor(code/1)  - 2*floor(code/2))}

@@ -7,8 +7,8 @@ symmetric AA wiring. A 7-bit differential current DAC trims the delay
 difference D between the two paths in steps below 1.0 ps until the latch sits
 at its metastability peak, where noise decides the bit. A StrongARM
 flip-flop captures one raw bit per cycle (200 Mb/s), and a synthesisable
-binary search (`trim_search`) finds the trim code in 126 cycles once the bias
-has settled after reset. The design works from 1.08 to 1.32 V and from -40 to
+binary search (`trim_search`) finds the trim code in 133 cycles once the bias
+has settled after reset, then stops its own clock. The design works from 1.08 to 1.32 V and from -40 to
 105 C.
 
 ## 1 Block diagram
@@ -34,21 +34,24 @@ has settled after reset. The design works from 1.08 to 1.32 V and from -40 to
 | entropy_model | `model/entropy_model.sv` | real-number model of the core, with `model/model_search.sv` around it |
 | estimator | `estimator/` | bias, most-common-value min-entropy and probit width of raw-bit files |
 
-The pins below set the start-up. The bias settles within 1% 9.44 us after
+The pins below set the start-up. The bias settled within 1% 9.44 us after
 iref at the slowest crossing (ss, 1.08 V, 105 C; `make crossings`, design
-notes 7.1), so trim_search waits 20.48 us before its first step. The
+notes 7.1, run before this version's changes to the bias feed, the DAC diode
+and chain S of the splitter), so trim_search waits 20.48 us before its first
+step. The
 datasheet, `doc/datasheet.rst`, gives every pin.
 
 | Pin | Requirement |
 |---|---|
-| iref | 8 uA, applied no later than the release of rst_n. |
-| rst_n | Asynchronous and active low. After its release trim_search holds code 64 with done low for 4096 clock cycles (20.48 us) and then searches, so done rises 4222 cycles after the release. |
-| clk | 200 MHz, running from the release of rst_n. |
+| iref | 8 uA +/-5%, applied no later than the release of rst_n. |
+| rst_n | Asynchronous and active low. After its release trim_search holds code 64 with done low for 4096 clock cycles (20.48 us) and then searches, so done rises 4229 cycles after the release. |
+| clk | 200 MHz, duty cycle 45 to 50% at mid-level, 10 to 90% transition at most 100 ps, running from the release of rst_n. The core takes 30.3 fC a cycle from the pin, 7.3 uW at 200 MHz and 1.2 V (`power` bench, tt). |
+| bit | Valid 4.0 ns after the rising clock edge; trim_search registers it on the next edge. |
 
 ## 2 Results
 
 The table below gives the figures of the CI run of `signoff run
-signoff/entropy.toml` on a clean clone at commit 206799b, with nand_latch and
+signoff/entropy.toml` on a clean clone at commit 8e22361, with nand_latch and
 delay_pair simulated from their extracted layouts and the other blocks from
 their schematics with estimated wire loads, at tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The model rows compare the
@@ -59,48 +62,50 @@ the pins, the curves and the model's equations.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| trim_reach_low | at least 40 ps | 42.36 ps | ff_hot | met |
-| trim_reach_high | at least 40 ps | 41.67 ps | ff_hot | met |
+| trim_reach_low | at least 40 ps | 41.79 ps | ff_hot | met |
+| trim_reach_high | at least 40 ps | 40.99 ps | ff_hot | met, 0.99 ps of margin (design notes 2.26) |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.838 ps | ss_cold | met |
-| peak_offset | sigma at most 10 ps | 7.02 ps | tt, 30 seeds | met |
+| trim_step | at most 1.0 ps | 0.911 ps | ss_cold | met |
+| peak_offset | sigma at most 10 ps | 6.14 ps | tt, 30 seeds, clock edge at the pin's limit | met |
 | peak_near_zero | at most 1.0 ps | 0.099 ps | ss_cold | met |
-| resolution_one_step | at most 2.0 ns | 0.846 ns | ss_cold | met |
+| resolution_one_step | at most 2.0 ns | 0.837 ns | ss_cold | met |
 | search_residual | at most 2 codes | 1 | all corners | met |
 | function_typical | at least 200 Mb/s | 200 Mb/s | tt | met |
 | function_corners | 0 missed bits | 0 | all corners | met |
-| power | at most 250 uW | 248.2 uW | tt | met |
+| power | at most 250 uW | 246.0 uW | tt, iref 8.4 uA, bit toggling in 44% of cycles | met |
 | model_code | at most 1 code | 0 | all corners, model | met |
 | model_peak | at most 1 code | 1 | ff_hot, model | met |
-| model_convergence | at most 2 codes | 1 | all corners, model | met |
+| model_convergence | at most 2 codes | 2 | all corners, model, 20 seeds at four offsets | met, at the limit |
 | logic_bench | 0 failures | 0 | Icarus | met |
 | logic_reset | 0 unknown bits | 0 | Icarus | met |
-| flow_setup | at least 0 ns | 2.765 ns | slow and fast Liberty | met |
-| flow_hold | at least 0 ns | 0.182 ns | slow and fast Liberty | met |
+| flow_setup | at least 0 ns | 1.088 ns | slow and fast Liberty, raw_bit 4.0 ns after the edge | met |
+| flow_hold | at least 0 ns | 0.180 ns | slow and fast Liberty | met |
 | flow_violations | 0 | 0 | one route | met |
-| noise_sigma (stretch) | at least 0.5 ps | 2.22 ps, an estimate from .noise | ff_hot | met |
-| min_entropy (stretch) | at least 0.5 bit | 0.29 bit, model | ss_cold | missed, gates nothing |
+| noise_sigma (stretch) | at least 0.5 ps | 2.20 ps, an estimate from .noise | ff_hot | met |
+| min_entropy (stretch) | at least 0.5 bit | 0.39 bit, model | ss_cold | missed, gates nothing |
 
 The project's own rows, from the same run, hold the design review's cases.
 The rows named with mismatch run the 30 fixed seeds of the sampled rows.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tail_swing | at most 50 mV | 6.9 mV | ff_hot | met |
-| strobe_window | at least 2.1 ns | 2.462 ns | tt | met |
-| strobe_lead | at least 0.1 ns | 0.781 ns | ss_cold | met |
-| precharge_lead | at least 0.15 ns | 0.603 ns | ff_hot | met |
-| strobe_window_mismatch | at least 2.1 ns | 2.439 ns | tt, 30 seeds | met |
-| strobe_lead_mismatch | at least 0.1 ns | 0.734 ns | tt, 30 seeds | met |
-| precharge_lead_mismatch | at least 0.15 ns | 0.647 ns | tt, 30 seeds | met |
+| tail_swing | at most 50 mV | 7.9 mV | ff_hot | met |
+| strobe_window | at least 2.1 ns | 2.208 ns | tt | met |
+| strobe_lead | at least 0.1 ns | 0.882 ns | tt | met |
+| precharge_lead | at least 0.15 ns | 0.594 ns | ff_hot | met |
+| strobe_window_mismatch | at least 2.1 ns | 2.177 ns | tt, 30 seeds | met |
+| strobe_lead_mismatch | at least 0.1 ns | 0.827 ns | tt, 30 seeds | met |
+| precharge_lead_mismatch | at least 0.15 ns | 0.638 ns | tt, 30 seeds | met |
 | code_settling | at most 0.1 ps | 0.032 ps | ss_cold | met |
 | history | at most 0.05 ps | 0.022 ps | ss_cold, without mismatch | met |
-| bit_setup | at most 4.0 ns | 3.973 ns | ss_cold | met |
-| bias_startup | at most 10.24 us | 8.32 us | ff_hot | met |
+| bit_setup | at most 4.0 ns | 3.980 ns | ss_cold, worse of the 45% and 50% duty cycles | met |
+| bias_startup | at most 10.24 us | 8.44 us | ff_hot | met |
 | sampler_bits | 0 wrong | 0 | all corners | met |
-| unit_ratio | at most 5% | 2.61% | ss_cold | met |
+| unit_ratio | at most 5% | 2.59% | ss_cold | met |
 | carry_monotonic_nominal | 0 reversals | 0 | all corners | met |
-| carry_step | at most 1.0 ps | 1.130 ps | ss_cold, 30 seeds | unmet, attempt 1 of 3, pending |
+| model_law | at most 0.25 steps | 0.154 steps | tt, nine codes | met |
+| logic_power | at most 10 uW | 5.33 uW | typical Liberty, routed netlist | met |
+| carry_step | at most 1.0 ps | 1.150 ps | ss_cold, 30 seeds | unmet, attempt 1 of 3, pending |
 | carry_monotonic | 0 reversals | 0 | tt and ss_cold, 30 seeds | met |
 
 All four planted faults are caught: the bit-5 sink at half weight by
@@ -117,8 +122,9 @@ over the aims of 30 minutes and 150 CPU-minutes (design notes 5.9,
 
 ![Delay pair layout](doc/layout_delay_pair.png)
 
-The curves below are written by `doc/plots.py` from `signoff sim` runs of
-the `search` bench at the three corners on the final netlists. The
+The curves below are written by `doc/plots.py` from the `search` bench run
+folders of the CI run at commit 8e22361, at the three corners, drawn blocks
+extracted. The
 resolution time comes from a sweep of the latch alone over decades of D.
 
 ![Resolution time against D](doc/resolution_curve.png)
@@ -134,13 +140,14 @@ resolution time comes from a sweep of the latch alone over decades of D.
 Two commands do all the set-up and work on a fresh machine of this project's
 kind:
 
-    make          # runs the whole circuit at tt, prints the converged code and raw bits, fails if it does not converge and stream
+    make          # runs the search bench at tt, prints its figures and raw bits, fails where signoff sim fails
     make test     # builds from source, runs pytest and `signoff run` on each configuration in signoff/
 
-`.ci/run` installs the packages it uses and calls `make test`. `make` judges
-the run by the search bench's own figures (converged_code, residual_codes,
-stream_faults, raw_rate_mbps) against the limits of their rows, since
-`signoff sim` exits 1 when any row of the bench misses, a model row too.
+`.ci/run` installs the packages it uses and calls `make test`. `make` runs
+`signoff sim` on the search bench at tt and takes its verdict from the exit
+status. That fails when the bench fails, as it does when the circuit does not
+converge or stream, and when any row of the bench misses, a model row too.
+`make` then prints which of the two it was.
 `make logic` runs the logic bench and the reset test, and `make flow` the
 OpenROAD flow on `trim_search`. `python3 -m estimator FILE` reports the bias
 and min-entropy of a raw-bit file.
