@@ -1039,6 +1039,21 @@ of the ``resolution`` bench at tt gave the same carry_step_max_ps,
 peak_offset_ps and strobe_lead_ns to the last printed digit as the CI run at
 commit 8e22361, so the mismatch draw is the same with and without the reset.
 
+The CI run on a clean clone at commit 911e467, with those two decks, gave
+the same figures and took 2299 s (38.3 minutes) of wall time and 210.8
+CPU-minutes (209.4 user and 1.4 system), more than the run before, although
+no bench grew: the ``trim`` bench, unchanged, took 51.2 minutes against 42.0,
+the ``search`` bench 28.1 against 22.5 and the ``carry`` bench 54.9 against
+52.8. The same ``carry`` run at tt, alone on one core, took 40.8 s and, an
+hour later, 45.5 s. The machine's speed moves by 10 to 20% between runs, so
+one CI run cannot show a saving of that size; the two decks' own timings
+above are the measure of it. Both limits, 30 minutes and 150 CPU-minutes,
+are missed, and so is the aim of staying at or under the 183.6 CPU-minutes
+of the run at commit d4883c8; the miss stands in ``signoff/pending``. The
+larger items are the ``carry`` bench's 63 runs of eight transients each and
+the ``trim`` bench's single 1418 ns run with guarded reads, which no change
+here shortened.
+
 6 Layout
 ========
 

@@ -367,8 +367,12 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        D at the second edge (design notes 8.5), and the block decks run
        beside the whole-circuit run. CI still took 183.6 CPU-minutes at
        commit d4883c8. The trim bench now reads settled D in one longer run
-       (R43), and the CI time stands in ``signoff/pending``.
-     - The CI run's closing times line (design notes 5.9).
+       (R43), and the carry and resolution decks set each code without a
+       reset, 18% and 12% less CPU a run. CI took 189.6 CPU-minutes at
+       commit 8e22361 and 210.8 at 911e467 on a machine whose speed moved
+       by 10 to 20% between runs; the CI time stands in
+       ``signoff/pending``.
+     - The CI run's closing times line (design notes 5.9, 5.10).
    * - R40
      - With a fresh sigma of about three steps, the last decisions of the
        noisy search are close to a toss, so the model's search ends up to

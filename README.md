@@ -113,10 +113,12 @@ carry_monotonic_nominal, the latch inputs crossed at the top level by
 model_code, a substrate tie moved away in the latch layout, and a tie that
 clears the bit in `trim_search`. The drawn blocks pass their own
 configurations with DRC clean and LVS matched: nand_latch is 37.9 um2 and
-delay_pair 5310 um2. The CI run of the next commit, d4883c8, gave the same
-figures and took 34.1 minutes of wall time and 183.6 CPU-minutes on 8 cores,
-over the aims of 30 minutes and 150 CPU-minutes (design notes 5.9,
-`signoff/pending`).
+delay_pair 5310 um2. That run took 35.7 minutes of wall time and 189.6
+CPU-minutes on 8 cores. The CI run of commit 911e467, whose carry and
+resolution decks no longer parse the netlist again for each code, gave the
+same figures and took 38.3 minutes and 210.8 CPU-minutes, on a machine whose
+speed moved by 10 to 20% between runs. Both runs miss the aims of 30 minutes
+and 150 CPU-minutes (design notes 5.10, `signoff/pending`).
 
 ![NAND latch layout](doc/layout_nand_latch.png)
 
