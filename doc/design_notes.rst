@@ -1052,7 +1052,11 @@ are missed, and so is the aim of staying at or under the 183.6 CPU-minutes
 of the run at commit d4883c8; the miss stands in ``signoff/pending``. The
 larger items are the ``carry`` bench's 63 runs of eight transients each and
 the ``trim`` bench's single 1418 ns run with guarded reads, which no change
-here shortened.
+here shortened. A largest time step of 50 ps in place of 20 ps outside the
+guarded reads cut a ``trim`` run at tt from 848 to 749 s (``signoff sim``,
+one core), but moved D by up to 0.012, 0.025 and 0.033 ps at tt, ss_cold and
+ff_hot and the steps by up to 0.013 ps against the CI run at commit 911e467,
+so it was not kept.
 
 6 Layout
 ========
