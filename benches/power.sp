@@ -15,8 +15,9 @@ power: supply power of the whole circuit delivering raw bits
 * The noise current is sized so that it moves D by the fresh sigma of D at tt,
 * 2.09 ps, an estimate from .noise that the search bench prints as
 * model_sigma_ps. At the mean trim step of 0.715 ps per DAC unit of iref/336
-* (trim bench at tt, 90.79 ps over 127 codes) it is
-* 2.9 units, 73 nA at the high end of iref.
+* (signoff sim of the trim bench at tt with the 42-unit DAC diode, 90.79 ps
+* over 127 codes) it is 2.9 units, 73 nA at the high end of iref. The CI run
+* at commit 8e22361 gave 90.60 ps and 2.07 ps, within 1% of both.
 .param code     = 64
 .param period   = 5n
 .param iref_pin = 8.4u                          $ high end of the pin's range

@@ -16,8 +16,8 @@ trim: delay difference over all codes, splitter to latch
 * bias, the tails and the latch settle. The count then steps one code every
 * two cycles, 2 ns before a rise, and code c is read at the second rise after
 * its step, rise 30 + 2c, 7 ns after the step. At the first rise D is still
-* up to 0.87 ps from its settled value; at the second it is within 0.002 ps
-* of the sixth (trim_settle bench, design notes).
+* up to 0.81 ps from its value four rises later; at the second it is within
+* 0.0062 ps of the sixth (make trim-settle at tt, design notes 4.11).
 .param period = 5n
 .param count_start = 138.5n
 .csparam vdd_cs = {vdd}

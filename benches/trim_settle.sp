@@ -2,7 +2,7 @@ trim_settle: D at the first edges after a code step, splitter to latch
 * ==============================================================================
 * trim_settle.sp    D at each edge after a trim code steps, three steps
 * ==============================================================================
-* The trim bench reads each code at the first rise after the code changes.
+* The trim bench reads each code at the second rise after the code changes.
 * This deck holds code 62 for 30 rises, then steps to 63, 64 and 65 (the 63 to
 * 64 step moves every bit), each held for 6 rises, and prints D at every rise
 * from 25 on. The clock alternates between the ends of the duty range, so D is

@@ -1056,7 +1056,9 @@ here shortened. A largest time step of 50 ps in place of 20 ps outside the
 guarded reads cut a ``trim`` run at tt from 848 to 749 s (``signoff sim``,
 one core), but moved D by up to 0.012, 0.025 and 0.033 ps at tt, ss_cold and
 ff_hot and the steps by up to 0.013 ps against the CI run at commit 911e467,
-so it was not kept.
+so it was not kept. Note 4.11 had found no saving from a step of 60 or
+100 ps in copies of the deck; with the machine's speed moving between runs,
+the 12% seen here is not firm either.
 
 6 Layout
 ========
@@ -1445,7 +1447,8 @@ searches a corner. The row model_law compares the model's trim law with D
 of the whole-circuit sweep at its nine codes, in steps of the law. The
 logic bench's noisy cases run at sigmas of 1.0, 2.1 and 3.0 ps about the
 estimate of 2.08 ps, and ``model/typical.args`` holds the tt figures the
-bench takes, typed in from the ``search`` run named below.
+bench takes, typed in from the ``search`` bench at tt in the CI run at commit
+8e22361 (an estimate of 2.07 ps there).
 
 At tt the ``search`` bench gave model_law 0.145 steps, model_code_delta 0,
 model_peak_delta_codes 0 and a worst residual of 2 codes, at the row's

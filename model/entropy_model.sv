@@ -24,16 +24,16 @@ module entropy_model (
 
     // None has a default. A run that lacks one of them stops at time 0
     // rather than fall back on a stale figure.
-    real    d_mid_ps;
-    real    step_ps;
-    real    cubic_ps;
-    real    d_peak_ps;
-    real    sigma_ps;
-    real    offset_ps;
-    real    t0_ns;
-    real    tau_ps;
-    real    window_ns;
-    integer seed;
+    real    d_mid_ps;     // trim law fit: D at code 64, trim path deck (trim_codes)
+    real    step_ps;      // trim law fit: step at code 64, same deck
+    real    cubic_ps;     // trim law fit: cubic term, same deck
+    real    d_peak_ps;    // latch deck: D of the latch's peak
+    real    sigma_ps;     // noise deck: part of sigma of D fresh each bit, an estimate
+    real    offset_ps;    // added peak offset of the convergence runs, 0 in use
+    real    t0_ns;        // latch deck: regeneration fit, t_res = t0 + tau ln(1 ps / |D - d_peak|)
+    real    tau_ps;       // latch deck: regeneration time constant
+    real    window_ns;    // whole-circuit run: shortest strobe window of the stream after done
+    integer seed;         // noise draws of this run
 
     function automatic string plusarg_text(input string name);
         string text;

@@ -100,10 +100,7 @@ def test_quiet_searches_end_beside_their_law_peak(model_image, tmp_path):
 def test_law_without_the_offset_fails_convergence(tmp_path):
     sources = slipped_model(tmp_path, "cubic_ps * x ** 3 + offset_ps;", "cubic_ps * x ** 3;")
     image = model_run.build_model(tmp_path, sources)
-    try:
-        worst = model_run.worst_residual(model_run.convergence_runs(image, tmp_path, QUIET))
-    except measure.MeasureError:
-        return
+    worst = model_run.worst_residual(model_run.convergence_runs(image, tmp_path, QUIET))
     assert worst > 2
 
 
