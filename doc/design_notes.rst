@@ -1060,6 +1060,15 @@ so it was not kept. Note 4.11 had found no saving from a step of 60 or
 100 ps in copies of the deck; with the machine's speed moving between runs,
 the 12% seen here is not firm either.
 
+The CI run on a clean clone at commit 658f036, which also typed the tt model
+figures of the run at 8e22361 into ``model/typical.args``, gave the same
+figures, logic_power included, and took 1990 s (33.2 minutes) of wall time
+and 177.1 CPU-minutes (175.9 user and 1.2 system). The ``carry`` bench took
+43.2 minutes, against 52.8 and 54.9 in the two runs before, and the
+``trim`` bench 42.9. The CPU time is then 6.5 CPU-minutes under the run at
+commit d4883c8, within the machine's spread, and 27 CPU-minutes over the
+150 CPU-minute aim, which stays in ``signoff/pending``.
+
 6 Layout
 ========
 

@@ -369,8 +369,8 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        commit d4883c8. The trim bench now reads settled D in one longer run
        (R43), and the carry and resolution decks set each code without a
        reset, 18% and 12% less CPU a run. CI took 189.6 CPU-minutes at
-       commit 8e22361 and 210.8 at 911e467 on a machine whose speed moved
-       by 10 to 20% between runs; the CI time stands in
+       commit 8e22361, 210.8 at 911e467 and 177.1 at 658f036 on a machine
+       whose speed moved by 10 to 20% between runs; the CI time stands in
        ``signoff/pending``.
      - The CI run's closing times line (design notes 5.9, 5.10).
    * - R40

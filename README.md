@@ -117,8 +117,10 @@ delay_pair 5310 um2. That run took 35.7 minutes of wall time and 189.6
 CPU-minutes on 8 cores. The CI run of commit 911e467, whose carry and
 resolution decks no longer parse the netlist again for each code, gave the
 same figures and took 38.3 minutes and 210.8 CPU-minutes, on a machine whose
-speed moved by 10 to 20% between runs. Both runs miss the aims of 30 minutes
-and 150 CPU-minutes (design notes 5.10, `signoff/pending`).
+speed moved by 10 to 20% between runs. The CI run of commit 658f036 gave the
+same figures again and took 33.2 minutes and 177.1 CPU-minutes. All three
+miss the aims of 30 minutes and 150 CPU-minutes (design notes 5.10,
+`signoff/pending`).
 
 ![NAND latch layout](doc/layout_nand_latch.png)
 
