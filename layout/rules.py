@@ -5,6 +5,7 @@
 # Usage: rules.py GDS... [--top CELL]; the top cell defaults to the file's stem.
 
 import argparse
+import bisect
 import math
 import sys
 from dataclasses import dataclass
@@ -17,15 +18,17 @@ import klayout.db as db
 # ------------------------------------------------------------------------------
 
 LAYERS = {
-    "Activ":     (1, 0),
-    "pSD":       (14, 0),
-    "NWell":     (31, 0),
-    "Metal1":    (8, 0),
-    "Metal2":    (10, 0),
-    "Metal3":    (30, 0),
-    "Metal4":    (50, 0),
-    "Metal5":    (67, 0),
-    "TopMetal2": (134, 0),
+    "Activ":       (1, 0),
+    "Cont":        (6, 0),
+    "pSD":         (14, 0),
+    "NWell":       (31, 0),
+    "PWell.block": (46, 21),
+    "Metal1":      (8, 0),
+    "Metal2":      (10, 0),
+    "Metal3":      (30, 0),
+    "Metal4":      (50, 0),
+    "Metal5":      (67, 0),
+    "TopMetal2":   (134, 0),
 }
 
 TIE_REACH = 20.0     # LU.b
@@ -136,17 +139,24 @@ def farthest_from_ties(area, ties, dbu):
 
 
 def latch_up(layout, cell):
-    activ, psd, well = (region(layout, cell, name) for name in ("Activ", "pSD", "NWell"))
+    activ, cont, psd, well, block = (region(layout, cell, name)
+                                     for name in ("Activ", "Cont", "pSD", "NWell", "PWell.block"))
     n_plus = activ - psd - well
-    ties = (activ & psd) - well
+
+    # A P+ island counts whole once a Cont lands on it, since its silicided
+    # Activ carries the contact's potential along the island. Islands with no
+    # Cont float and are left out.
+    ties = ((activ & psd) - well - block).overlapping(cont)
+
     if n_plus.is_empty():
         return Finding(cell.name, "LU.b", True, "no N+ Activ outside NWell")
     if ties.is_empty():
-        return Finding(cell.name, "LU.b", False, "N+ Activ outside NWell but no substrate tie", math.inf)
+        return Finding(cell.name, "LU.b", False, "N+ Activ outside NWell but no contacted substrate tie", math.inf)
     distance = farthest_from_ties(n_plus, ties, layout.dbu)
     passed = distance <= TIE_REACH
     return Finding(cell.name, "LU.b", passed,
-                   f"farthest N+ Activ from a substrate tie {distance:.3f} um (at most {TIE_REACH:g} um)", distance)
+                   f"farthest N+ Activ from a contacted substrate tie {distance:.3f} um (at most {TIE_REACH:g} um)",
+                   distance)
 
 
 # ------------------------------------------------------------------------------
@@ -154,18 +164,34 @@ def latch_up(layout, cell):
 # ------------------------------------------------------------------------------
 
 def closest_beside_wide(metal, width, run, window, dbu):
-    """Smallest space (um) between a part of metal wider than width and any
-    metal facing it over a run above run, looked for out to window; None when
-    there is no wide part, inf when nothing lies within the window."""
+    """Smallest space (um) that other metal keeps to a part of metal wider
+    than width along a stretch of its edge longer than run, looked for out to
+    window; None when there is no wide part, inf when no stretch is found."""
     half = round(width / dbu) // 2
     wide = metal.sized(-half).sized(half)
     if wide.is_empty():
         return None
-    # Unshielded, so two wide lines facing each other are measured as well.
-    pairs = metal.separation_check(wide, round(window / dbu), False, db.Region.Euclidian,
-                                   None, round(run / dbu) + 1, None, False)
-    distances = [pair.distance() for pair in pairs.each()]
-    return min(distances) * dbu if distances else math.inf
+
+    # Facing pieces projected onto the wide edges. The projection metric keeps
+    # a run to the parallel overlap, which a Euclidian reach past a corner
+    # would lengthen. Unshielded, so two wide lines facing each other are
+    # measured as well.
+    pairs = metal.separation_check(wide, round(window / dbu), False, db.Region.Projection,
+                                   None, None, None, False)
+    pieces = [(pair.distance(), pair.second) for pair in pairs.each()]
+    limit = round(run / dbu)
+
+    # Pieces within a trial space are merged along the wide edge, so a
+    # neighbour broken up by pads or steps is judged over its whole run.
+    def outruns(space):
+        stretches = db.Edges([edge for distance, edge in pieces if distance <= space]).merged()
+        return any(edge.length() > limit for edge in stretches.each())
+
+    # The figure is the smallest trial space whose stretch outruns the limit,
+    # so a stretch at 0.23 um and 0.235 um reports 0.235 um.
+    spaces = sorted({distance for distance, _ in pieces})
+    first = bisect.bisect_left(spaces, True, key=outruns)
+    return spaces[first] * dbu if first < len(spaces) else math.inf
 
 
 def wide_spacing(layout, cell, rule, layer, width, run, space):
@@ -176,8 +202,8 @@ def wide_spacing(layout, cell, rule, layer, width, run, space):
     if closest is None:
         return Finding(cell.name, rule, True, f"no {layer} wider than {width:g} um")
     if math.isinf(closest):
-        return Finding(cell.name, rule, True, f"closest space none within {window:g} um {bound}", closest)
-    return Finding(cell.name, rule, closest >= space - 1e-9, f"closest space {closest:.3f} um {bound}", closest)
+        return Finding(cell.name, rule, True, f"space over a long run none within {window:g} um {bound}", closest)
+    return Finding(cell.name, rule, closest >= space - 1e-9, f"space over a long run {closest:.3f} um {bound}", closest)
 
 
 # ------------------------------------------------------------------------------

@@ -75,6 +75,24 @@ def test_wide_spacing(case, tmp_path):
 
 
 # ------------------------------------------------------------------------------
+# Cases on both sides of every limit
+# ------------------------------------------------------------------------------
+
+def test_every_limit_has_cases():
+    ties = [case for case in CASES["tie"] if "miss" not in case and case["figure"] is not None]
+    assert any(case["passes"] and rules.TIE_REACH - 0.5 < case["figure"] <= rules.TIE_REACH for case in ties)
+    assert any(not case["passes"] and rules.TIE_REACH < case["figure"] < rules.TIE_REACH + 0.5 for case in ties)
+    for rule, _, _, _, space in rules.WIDE_RULES:
+        cases = [case for case in CASES["spacing"] if case["rule"] == rule and "miss" not in case]
+        assert any(case["passes"] and case["figure"] is not None and space <= case["figure"] <= 1.1 * space
+                   for case in cases), f"{rule} has no pass just above its space"
+        assert any(not case["passes"] and 0.9 * space <= case["figure"] < space
+                   for case in cases), f"{rule} has no fail just below its space"
+        assert any(case["passes"] and "run" in case["name"] and case["figure"] is None
+                   for case in cases), f"{rule} has no run just under its limit"
+
+
+# ------------------------------------------------------------------------------
 # Command and its exit codes
 # ------------------------------------------------------------------------------
 
