@@ -257,7 +257,11 @@ nand_latch and delay_pair are drawn by ``layout/nand_latch.py`` and
 ``layout/delay_pair.py`` from IHP's PCells. Both pass DRC and LVS in their
 own configurations, ``signoff/nand_latch.toml`` and
 ``signoff/delay_pair.toml``. The latch takes 37.9 um2 and the delay pair
-5310 um2. The plots are written by ``layout/plot.py``.
+4459 um2. Stages A and B of the delay pair are mirror images about the
+cell's axis, with their racing devices beside it, and the three tails share
+one centroid in rows that each hold A and B fingers. The plots are written by
+``layout/plot.py``, which tints the matched devices of stage A red and of
+stage B blue.
 
 .. image:: layout_nand_latch.png
 

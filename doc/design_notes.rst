@@ -1122,6 +1122,167 @@ a notch (pSD.b). A PMOS is now centred only where that leaves at least
 of stage S also keep a free slot each side, because their via pads at the
 rails are wider than a track (M2.b).
 
+6.6 Common-centroid tail array
+------------------------------
+The tail array of the drawing at commit 0c1ff8f held twelve rows of one tail
+each, in the order BAAB BA SS AB ABBA with a dummy row at each end, so both
+rows beside stage S were A (R49), and the cell took 5310 um2. It now holds
+ten rows in five pairs, each pair sharing a gate bar. An A B row is one ng=4
+device whose first two fingers drain into tail_a and last two into tail_b,
+and a B A row is the other way round. Two pairs of A B and B A rows stand
+below the pair of stage S and their mirror image above it, so tail_a, tail_b
+and tail_s share one centroid and every row holds both A and B. Each row has
+a dummy at both ends. The A and B fingers are 1.35 um wide against 1.2 um
+before, the nearest width that gives each tail two fingers in each of eight
+rows, since the finger width sets its current against the DAC's 0.3 um units
+(note 2.16). The schematic's finger counts follow the drawing (ng=16 for the
+A and B tails, ng=6 for S). The cell is 4459 um2.
+
+A first version took each drain to its tail's column on a short line. That
+cut the wiring of the A and B tail nodes from 24.0 to 14.3 fF and of tail_s
+from 25.9 to 16.3 fF, and stage S then raced 370 ps slower. Its starved node
+stood at 0.26 V instead of -0.18 V when edge_s fell at tt, so its pull-up
+started higher and the strobe rose 181 ps earlier. strobe_window fell to
+2.074 ns at tt and to 1.53 ns under mismatch (``signoff sim`` of the
+``resolution`` bench at tt, 30 seeds, drawn blocks extracted). A large tail
+capacitance lets the cascode draw more than the tail current at the start of
+a race. The drain lines now span half a row each, as the full-row lines did
+before, and each tail has a Metal3 column on either side of x = 0, the mirror
+image of the other tail's, the two joined on Metal4. The A and B tail nodes
+carry 24.6 fF and tail_s 21.7 fF.
+
+6.7 Racing devices beside the axis
+----------------------------------
+Stages A and B stay mirror images about the cell's axis, and their devices now
+stand in this order from the outer end in: dummy NOR inputs, dump drive,
+dump, cascode, second dump, holds, arm, race switch, restoring inverter, mid
+inverter and driver. The racing devices of A and B therefore stand closer
+than before. The drivers are 5.2 um apart (PMOS 4.0 um), the mid inverters
+7.4 um, the restoring inverters 10.0 um (PMOS 8.4 um), the race switches
+13.2 um and the arms 16.3 um, against 15.4 um for the restoring inverters and
+22.8 um for the race switches before. The cascodes stand 30.4 um apart
+against 38.9 um, and the dumps and dump drivers moved out to 23 to 41 um. A
+gap of 4 um or more in a row of A or B gets a dummy against each side, so
+the PMOS groups have dummies beside them and not 11 um away. The columns of
+stage S are placed apart from those of the strip below, since only columns
+that cross into it can meet, and stage S keeps its wiring (starved_s
+6.20 fF against 6.22 fF). With one placement for both strips its starved node
+carried 7.81 fF and strobe_window under mismatch fell to 2.02 ns.
+
+6.8 Split racing devices, not kept
+----------------------------------
+Three drawings split every device of stages A and B into two halves placed
+about the centre. Each was DRC clean and matched LVS, and each was judged by
+``signoff sim`` of the ``resolution`` bench at tt with the drawn blocks
+extracted.
+
+1. Halves side by side as A B B A in one strip, each pair about its own
+   centre line, with the A and B tracks in the same channels. The wiring of
+   the two stages is then no mirror image: the starved nodes differed by
+   3.4 fF, the common nodes by 2.9 fF and the edges by 4.4 fF, and D at
+   mid-code was 23.8 ps against the 1 ps of peak_near_zero. With the A and B
+   tracks side by side the starved nodes coupled by 7.4 fF, and the trim span
+   fell to 29 ps end to end.
+2. A cross-coupled quad: the lower strip with A left and B right, the upper
+   strip the same drawing turned by 180 degrees, and every A net joined to
+   its upper half across x = 0 on a crossed pair of tracks with its B twin.
+   A and B were equal to 0.01 fF, but the joins put 17 fF on each starved
+   node, 15 fF on each common node and 12 fF on each arm node, against 5.8,
+   6.2 and 2.7 fF. When the edge rises the starved node shares its charge
+   with common and arm nodes three times larger, the merged level lands near
+   the trip, and the trim span fell to 10.7 ps end to end.
+3. The quad with a common node, arm node, dump drive, hold and pull-up of its
+   own in each half, joining only the starved node and what follows it. The
+   span was +/-25 ps against the 40 ps of trim_reach, the latch inputs rose
+   350 ps later than before and had not fallen by the end of the bench at
+   10.6 ns, since the joined starved node carried 15 fF and the 0.15 um
+   pull-up switches of the halves precharged it slowly.
+
+The racing devices therefore stay whole, mirrored and beside the axis. A split
+that keeps the race path's timing needs more tail current for the larger node
+capacitance, and the power row leaves 4 uW at tt. The split stands in
+``signoff/pending`` (review_layout_centroid).
+
+6.9 Extracted A and B nets
+--------------------------
+``make layout-caps`` extracts the drawn delay pair and prints the wiring
+capacitance of each A and B net with ``layout/net_caps.py``. The table gives
+it for the drawing at commit 0c1ff8f and for the present one, with the
+capacitance between the two twins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - A before
+     - B before
+     - A after
+     - B after
+     - A to B before and after
+   * - in
+     - 4.68 fF
+     - 4.68 fF
+     - 3.06 fF
+     - 3.06 fF
+     - 0.00 and 0.17 fF
+   * - starved
+     - 5.79 fF
+     - 5.79 fF
+     - 4.74 fF
+     - 4.74 fF
+     - 0.00 and 0.00 fF
+   * - common
+     - 6.20 fF
+     - 6.20 fF
+     - 5.61 fF
+     - 5.61 fF
+     - 0.00 and 0.00 fF
+   * - tail
+     - 23.96 fF
+     - 23.42 fF
+     - 24.55 fF
+     - 24.62 fF
+     - 3.55 and 6.00 fF
+   * - mid
+     - 8.15 fF
+     - 8.15 fF
+     - 6.40 fF
+     - 6.40 fF
+     - 0.00 and 0.03 fF
+   * - restore
+     - 7.69 fF
+     - 7.69 fF
+     - 6.82 fF
+     - 6.82 fF
+     - 0.00 and 0.00 fF
+
+The drawing moved peak_offset on the 30 seeds of the row from 6.14 ps (CI
+run at commit 658f036) to 8.21 ps, with resolution_one_step at 0.256 ns
+against 0.250 ns (``signoff sim`` of the ``resolution`` bench at tt, drawn
+blocks extracted). The extracted netlist lists its devices in another order,
+which redraws the mismatch sample (note 2.20). Over 90 seeds the same bench
+gave 8.38 ps on the drawing at commit 0c1ff8f and 9.03 ps on the present one,
+so the earlier 30 seeds sat low in the spread, and the new drawing is about
+8% above the old one, a gap of about the 7% uncertainty of a 90-seed sigma.
+A linear gradient across the cell, which the mismatch model does not hold,
+now cancels in the tails and acts on the racing devices over 4 to 16 um
+instead of 15 to 23 um.
+
+6.10 Trim and carry on the new drawing
+--------------------------------------
+The trim law moved with the drawing. trim_reach_high at ff_hot rose from
+40.99 to 45.94 ps and trim_reach_low to 46.49 ps, the largest step at
+ss_cold fell from 0.911 to 0.871 ps and is 0.811 ps at tt, and tail_swing
+fell to 2.4 mV, since the tail nodes and the rows about them changed
+(``signoff sim`` of the ``trim`` bench at each corner, drawn blocks
+extracted). The nominal 63 to 64 carry at ss_cold fell from 0.887 to
+0.645 ps, and carry_step over the 30 seeds is 0.889 ps at ss_cold and
+0.837 ps at tt (``signoff sim`` of the ``carry`` bench), so the row, unmet
+at 1.150 ps after its first attempt (note 2.24), is met and leaves
+``signoff/pending``. The cause is read from the runs and not proven: the
+tail fingers are 1.35 um wide against 1.2 um, against the DAC's 0.3 um units,
+and the starved, restoring and mid nodes carry about 1 to 2 fF less wiring.
+
 7 Crossings and mismatch runs
 =============================
 

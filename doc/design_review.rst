@@ -14,8 +14,8 @@ against the requirements and the changed plan. The closing of the carry and
 unit-ratio rows, the model stage and its CPU time added R37 to R40, found in
 the runs named with them. A review of the netlists, benches, layout, model
 and flow once the drawn core and the model ran in CI added R41 to R56 and
-R65; R49 to R51, on the layout, its rule script and planted fault, and R54,
-on drift after the search, are not taken up yet and stand in
+R65. R49 to R51 were then taken up in the layout. Part of R49, the split
+of the racing devices, and R54, on drift after the search, stand in
 ``signoff/pending``. R57 to R64 came from a review of the plan for a
 tracking mode and health tests, which are not built. The table below gives the
 case, its severity, the fix taken and the test or run that covers it. A row
@@ -346,7 +346,9 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - major for carry_step
      - A DAC of 15 segments met the row at 0.918 ps but cost about 70% of
        the CPU time of every bench that holds the DAC, beyond the CI
-       budget, so it was not kept (design notes 2.24). The row stays unmet.
+       budget, so it was not kept (design notes 2.24). The redrawn delay
+       pair brought the nominal carry at ss_cold to 0.645 ps and the row to
+       0.889 ps with the binary DAC (design notes 6.10).
      - Row carry_step, 30 seeds at tt and ss_cold.
    * - R38
      - The DAC diode took its current from the pull-up diode while the
@@ -477,20 +479,33 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        common-centroid: A and B devices sit 8 to 39 um apart, and the tail
        rows give A and B unequal neighbours.
      - weakens peak_offset on silicon
-     - Not fixed yet: the delay pair keeps its mirrored layout, and the
-       item stands in ``signoff/pending`` (review_layout_centroid).
-     - None yet.
+     - In part. The tail array is ten rows of A B and B A fingers about
+       stage S's pair, one centroid for all three tails, with a dummy at
+       every row end. The racing devices stand beside the axis, 4 to 16 um
+       apart, with dummies against every group. They stay whole and
+       mirrored: three split drawings broke peak_near_zero, the trim span
+       or the timing (design notes 6.8), so the split stands in
+       ``signoff/pending`` (review_layout_centroid).
+     - ``make layout-caps``; peak_offset, peak_near_zero and the strobe
+       rows on the new extraction (design notes 6.9).
    * - R50
      - ``layout/rules.py`` misses a wide-metal violation beside a broken
        edge and counts untapped P+ islands as ties.
      - weakens the rule measurement
-     - Not fixed yet; in ``signoff/pending`` (review_rule_script).
-     - None yet.
+     - The facing pieces within a trial space are merged along the wide
+       edge before the run test, and a tie is P+ Activ outside NWell and
+       PWell.block that holds a contact.
+     - pytest cases m1_padded_track, m2_staircase, untapped_island,
+       tie_in_pwell_block and a case on each side of every limit.
    * - R51
      - The planted layout fault moves a tie by a jump no designer makes.
      - minor
-     - Not changed yet; in ``signoff/pending`` (review_layout_fault).
-     - None yet.
+     - Replaced by layout_ties_left_half, which gives every substrate tie
+       rail of the delay pair half its width, so the rails end at the
+       cell's axis and the right half of each NMOS row lies 27 um from a
+       tie.
+     - The faults check of ``signoff/delay_pair.toml``: the kit's LU.b and
+       ``layout/rules.py``.
    * - R52
      - ``benches/judge_search.py`` judged the search figures against the
        limits, a second judge of what the sign-off checks.

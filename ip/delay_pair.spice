@@ -25,7 +25,7 @@ XMcr    vdd         rest        vdd         vdd sg13_lv_pmos w=10u   l=5u    ng=
 * The edge drives the race switch directly, so no gate delay of its own enters
 * D. The arm switch below it cuts the path once the stage output has risen,
 * and the second dump then takes the tail current back to the rest rail.
-XMta    tail_a      bias_n      vss         vss sg13_lv_nmos w=21.6u l=9u    ng=18  $ 72 units of iref/20 for a steep ramp, 27 uA near saturation, 9 um for a fast tail node
+XMta    tail_a      bias_n      vss         vss sg13_lv_nmos w=21.6u l=9u    ng=16  $ 72 units of iref/20 for a steep ramp, 27 uA near saturation, 9 um for a fast tail node
 XMka    common_a    cascode     tail_a      vss sg13_lv_nmos w=8u    l=1u    ng=1   $ wide cascode, low overdrive keeps it saturated near the trip
 XMoa    starved_a   edge_a      y_a         vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ race switch, wide for a fast turn-on and a small drop near the trip
 XMpa    y_a         mid_a       common_a    vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ arm, as wide as the race switch for a small drop
@@ -47,7 +47,7 @@ XMqap   in_a        mid_a       vdd         vdd sg13_lv_pmos w=3u    l=0.13u ng=
 * ------------------------------------------------------------------------------
 * Stage B
 * ------------------------------------------------------------------------------
-XMtb    tail_b      bias_n      vss         vss sg13_lv_nmos w=21.6u l=9u    ng=18  $ as stage A
+XMtb    tail_b      bias_n      vss         vss sg13_lv_nmos w=21.6u l=9u    ng=16  $ as stage A
 XMkb    common_b    cascode     tail_b      vss sg13_lv_nmos w=8u    l=1u    ng=1   $ as stage A
 XMob    starved_b   edge_b      y_b         vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A
 XMpb    y_b         mid_b       common_b    vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A

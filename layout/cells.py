@@ -30,6 +30,8 @@ LAYERS = {
     "Via1":         (19, 0),
     "Via2":         (29, 0),
     "Metal3":       (30, 0),
+    "Via3":         (49, 0),
+    "Metal4":       (50, 0),
     "NWell":        (31, 0),
     "Metal1.label": (8, 25),
     "Metal2.label": (10, 25),
@@ -136,6 +138,11 @@ class Drawing:
         self.centred("Via2", x, y, VIA, VIA)
         self.centred("Metal2", x, y, *metal2)
         return self.centred("Metal3", x, y, *metal3)
+
+    def via3(self, x, y, metal3=(WIRE, VIA_M1[1]), metal4=VIA_M2):
+        self.centred("Via3", x, y, VIA, VIA)
+        self.centred("Metal3", x, y, *metal3)
+        return self.centred("Metal4", x, y, *metal4)
 
     def gate_stub(self, device, gate, x, y, width=POLY_PAD):
         """Poly from a gate to a contact beside it, at height y. It is as wide

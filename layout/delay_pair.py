@@ -2,15 +2,17 @@
 # ==============================================================================
 # delay_pair.py    Drawn delay pair, stages mirrored, tails in common centroid
 # ==============================================================================
-# Run under $PYTHON_EXE with a TMPDIR of its own: delay_pair.py [GDS]
+# Run under $PYTHON_EXE with a TMPDIR of its own: delay_pair.py [GDS]. The
+# stage of each matched device goes beside the GDS, for the plot.
 
+import json
 import statistics
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cells  # noqa: E402
-from cells import dummy, strap, track  # noqa: E402
+from cells import db, dummy, strap, track  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -29,6 +31,7 @@ ROOT = Path(__file__).resolve().parents[1]
 PITCH      = 0.42    # tracks and columns, Mn.a plus Mn.b
 DEVICE_GAP = 0.26    # Activ to Activ in a row, strips 0.56 apart
 SELECT_GAP = 0.70    # Activ to Activ where the pSD of two devices stays apart (pSD.b)
+GAP_DUMMIES = 4.0    # a gap this wide in a row gets a dummy against each side
 BLOCK_GAP  = 1.00    # between the dummies of stages A and B
 STRIP_GAP  = 0.80    # ntap Activ of the stage strip to the ptap Activ of the strip above
 TRACK_EDGE = 0.45    # outermost track centre to its row or rail
@@ -138,6 +141,19 @@ STROBE_STAGE_SIZES = {"XMr{s}n": (0.4, 0.3), "XMr{s}p": (2.0, 0.15), "XMm{s}n": 
                       "XMm{s}p": (2.0, 0.13), "XMi{s}n": (0.5, 0.13), "XMi{s}p": (1.0, 0.13)}
 
 
+# Order of stages A and B, outer end first: the racing devices (arm, race
+# switch, restoring and mid inverters, driver) stand at the inner end, next
+# to their twins across the axis.
+RACING_NMOS = ("XMf{s}n1", "XMf{s}n2", "XMi{s}n", "XMd{s}1", "XMk{s}", "XMd{s}2", "XMh{s}2", "XMh{s}1", "XMp{s}",
+               "XMo{s}", "XMr{s}n", "XMm{s}n", "XMq{s}n")
+RACING_PMOS = ("XMf{s}p2", "XMf{s}p1", "XMi{s}p", "XMu{s}1", "XMg{s}1", "XMr{s}p", "XMm{s}p", "XMq{s}p")
+
+
+def pick(rows, names):
+    by_name = {row[0]: row for row in rows}
+    return [by_name[name] for name in names]
+
+
 def expand(rows, letter, out):
     """Stage device rows with the stage's nets filled in."""
     sized = [(name, *STROBE_STAGE_SIZES[name], *rest) if letter == "s" and name in STROBE_STAGE_SIZES
@@ -159,9 +175,9 @@ class Block:
     """One stage's two rows in its own frame: x runs from its outer end, and
     side = -1 mirrors the frame about x = 0."""
 
-    def __init__(self, nmos, pmos):
+    def __init__(self, nmos, pmos, gap_dummies=True):
         self.rows = {"nmos": self.place(nmos)}
-        self.rows["pmos"] = self.place(pmos, {dev["name"]: dev for dev in self.rows["nmos"]})
+        self.rows["pmos"] = self.place(pmos, {dev["name"]: dev for dev in self.rows["nmos"]}, gap_dummies)
         self.width = max(row[-1]["left"] + activ_width(row[-1]["l"], 1) for row in self.rows.values())
         self.terminals = []
         for kind, row in self.rows.items():
@@ -182,22 +198,31 @@ class Block:
                     self.terminals.append((channel, net, x, device, index))
 
     @staticmethod
-    def place(devices, below=None):
-        """Devices left to right, with a dummy as its neighbour at each end,
-        each over its NMOS where one is named."""
-        first, last = devices[0], devices[-1]
-        row = [("dummy", first[1] / first[3], first[2], 1, "", [])] + devices \
-            + [("dummy", last[1] / last[3], last[2], 1, "", [])]
-        placed, left = [], 0.0
-        for name, w, l, ng, gate, strips, *over in row:
+    def place(devices, below=None, gap_dummies=True):
+        """Devices left to right, with a dummy as its neighbour at each end of
+        the row and at each side of a gap, each over its NMOS where one is
+        named."""
+        def dummy_of(device):
+            return {"name": "dummy", "w": device[1] / device[3], "l": device[2], "ng": 1, "gate": "", "strips": []}
+
+        placed, left = [dict(dummy_of(devices[0]), left=0.0)], activ_width(devices[0][2], 1) + DEVICE_GAP
+        for device in devices:
+            name, w, l, ng, gate, strips, *over = device
             width = activ_width(l, ng)
             if over and over[0]:
                 under = below[over[0]]
                 centred = under["left"] + (activ_width(under["l"], under["ng"]) - width) / 2
-                if centred - left >= SELECT_GAP - DEVICE_GAP:
+                before = placed[-1]
+                pair = activ_width(before["l"], 1) + activ_width(l, 1) + 2 * DEVICE_GAP + SELECT_GAP
+                if gap_dummies and centred - left >= max(GAP_DUMMIES, pair):
+                    placed.append(dict(dummy_of((0, before["w"] / before["ng"], before["l"], 1)), left=left))
+                    placed.append(dict(dummy_of(device), left=centred - activ_width(l, 1) - DEVICE_GAP))
+                    left = centred
+                elif centred - left >= SELECT_GAP - DEVICE_GAP:
                     left = centred
             placed.append({"name": name, "w": w, "l": l, "ng": ng, "gate": gate, "strips": strips, "left": left})
             left += width + DEVICE_GAP
+        placed.append(dict(dummy_of(devices[-1]), left=left))
         return placed
 
     def slots(self):
@@ -219,21 +244,27 @@ class Block:
 # ------------------------------------------------------------------------------
 # Tail array, bottom to top
 # ------------------------------------------------------------------------------
-# Every row is one ng=3 device of 9 um long fingers, about as wide as the
-# stage strips. Six A rows and six B rows stand about stage S's two rows as
-# BAAB BA, SS, AB ABBA, so both tails share S's centroid. A dummy row closes
-# each end. Each row's drain line spans the same width whichever tail it
-# carries, and the tail columns stand mirrored about x = 0. Wide fingers keep
-# the extracted netlist short: each finger is a device of its own there.
+# Ten rows of 9 um long fingers in five pairs, each pair sharing its gate
+# bar. An A B row is one ng=4 device whose first two fingers drain into tail_a
+# and last two into tail_b; a B A row swaps them. Two pairs of A B and B A
+# rows stand below stage S's pair and their mirror image above it, so A and
+# B share one centroid with S, and every row holds both tails. A dummy stands
+# at both ends of every row. Each tail has a Metal3 column on either side of
+# x = 0, mirrored by the other tail's, joined on Metal4, and each takes the
+# drain lines on its own side. The fingers keep the widths of the
+# earlier drawing, within 12%, since the width sets a finger's current
+# against the DAC's 0.3 um units.
 
-TAIL_ROWS  = "D" + "BAAB" + "BA" + "SS" + "AB" + "ABBA" + "D"
+TAIL_PAIRS = (("AB", "BA"), ("AB", "BA"), ("S", "S"), ("BA", "AB"), ("BA", "AB"))
 TAIL_NETS  = {"A": "tail_a", "B": "tail_b", "S": "tail_s"}
-TAIL_UNIT  = {"A": (3.6, 9.0, 3),    # w, l, ng: three 1.2 um fingers a row, 18 fingers a tail
-              "B": (3.6, 9.0, 3),
-              "S": (2.7, 9.0, 3),    # two rows of three 0.9 um fingers, 5.4 um
-              "D": (3.6, 9.0, 3)}
+TAIL_UNIT  = {"AB": (5.4, 9.0, 4),   # w, l, ng: 1.35 um fingers, sixteen a tail over eight rows
+              "BA": (5.4, 9.0, 4),
+              "S":  (2.7, 9.0, 3)}   # 0.9 um fingers, six over two rows, 5.4 um
+TAIL_DUMMY = 1.0     # dummy gate length, the finger width of its row
 BAR_GAP    = 0.66    # Activ to Activ across a shared gate bar
-OUTER_BAR  = 0.90    # Activ to the next ptap across an outward dummy bar
+LINE_GAP   = 0.30    # half-row drain line end to x = 0
+TWIN_SHIFT = 2.52    # a tail's second column stands this much nearer x = 0 than its first, mirrored
+TWIN_JOIN  = 0.40    # Metal4 join above a drain line, clear of its via
 
 DECOUPLING = (10.0, 5.0, 4)   # w, l, ng: four 2.5 um fingers, within the stage S strip
 
@@ -247,6 +278,8 @@ class DelayPair:
         self.drawing = cells.Drawing("delay_pair")
         self.used_columns = []
         self.kept_clear = []
+        self.columns_below = []
+        self.stage_boxes = []
 
     # --------------------------------------------------------------------------
     # Tail array
@@ -255,58 +288,83 @@ class DelayPair:
     def tail_array(self, reach):
         """Tail rows; every ptap spans at least -reach..reach, the widest strip."""
         d = self.drawing
-        _, l, ng = TAIL_UNIT["A"]
+        width, l, ng = TAIL_UNIT["AB"]
         half = activ_width(l, ng) / 2
-        self.tie_half = max(half + 1.10, reach)
-        self.tail_strips = [-half + 0.15 + index * (l + 0.38) for index in range(ng + 1)]
-        gates = [-half + 0.34 + l / 2 + index * (l + 0.38) for index in range(ng)]
-        self.tail_drains = self.tail_strips[1::2]
-        reach = min(abs(x) for x in self.tail_drains)
-        self.tail_span = (-reach, reach)
+        self.edge_x = half + DEVICE_GAP + activ_width(TAIL_DUMMY, 1) + 0.50
+        self.tie_half = max(self.edge_x + 0.60, reach)
+        strips = {kind: [-activ_width(l, TAIL_UNIT[kind][2]) / 2 + 0.15 + index * (l + 0.38)
+                         for index in range(TAIL_UNIT[kind][2] + 1)] for kind in ("AB", "S")}
+        self.tail_strips = sorted(strips["AB"] + strips["S"])
+        self.tail_span = (max(strips["AB"][1::2]) + 0.45 + TWIN_SHIFT, max(strips["AB"]) - 0.45)
         self.rails = [d.tie("ptap1", -self.tie_half, 0.0, 2 * self.tie_half, TIE_HEIGHT)]
         self.tail_lines = {net: [] for net in TAIL_NETS.values()}
         self.bias_bars = []
         top = TIE_HEIGHT
-        bars = []
-        for index, kind in enumerate(TAIL_ROWS):
-            if index == 0:
-                bottom = top + OUTER_BAR
-                bars.append((bottom - BAR_GAP / 2, "vss"))
-            elif index % 2:
-                rail = d.tie("ptap1", -self.tie_half, top + TIE_SPACE, 2 * self.tie_half, TIE_HEIGHT)
-                self.rails.append(rail)
-                bottom = rail.top + TIE_SPACE
-            else:
-                bottom = top + BAR_GAP
-                bars.append((top + BAR_GAP / 2, "bias_n"))
-            device = d.device("nmos", gates[0], bottom, TAIL_UNIT[kind][0], l, ng)
-            top = device.activ.top
-            rail_above = index % 2 == 0
-            rail_y = (top + TIE_SPACE + 0.09) if rail_above else (bottom - TIE_SPACE - 0.09)
-            for strip, x in enumerate(self.tail_strips):
-                if kind == "D" or strip % 2 == 0:
-                    low, high = (top - 0.05, rail_y + 0.05) if rail_above else (rail_y - 0.05, bottom + 0.05)
-                    strap(d, x, low, high)
-            if kind != "D":
-                centre = (bottom + top) / 2
-                for x in self.tail_strips[1::2]:
-                    d.via1(x, centre)
-                track(d, centre, min(self.tail_drains) - 0.145, max(self.tail_drains) + 0.145)
-                self.tail_lines[TAIL_NETS[kind]].append(centre)
-        bars.append((top + BAR_GAP / 2, "vss"))
+        for pair_index, pair in enumerate(TAIL_PAIRS):
+            if pair_index:
+                self.rails.append(d.tie("ptap1", -self.tie_half, top + TIE_SPACE, 2 * self.tie_half, TIE_HEIGHT))
+                top = self.rails[-1].top
+            lower = top + TIE_SPACE
+            bar = lower + TAIL_UNIT[pair[0]][0] / TAIL_UNIT[pair[0]][2] + BAR_GAP / 2
+            for index, kind in enumerate(pair):
+                self.tail_row(kind, lower if index == 0 else bar + BAR_GAP / 2, index == 0, bar)
+                top = bar + BAR_GAP / 2 + TAIL_UNIT[kind][0] / TAIL_UNIT[kind][2]
+            self.bias_bars.append(bar)
+        self.array_top = top + TIE_SPACE
 
-        # Gate bars
-        for y, net in bars:
-            d.box("GatPoly", gates[0] - l / 2, y - 0.15, gates[-1] + l / 2, y + 0.15)
-            for x in gates:
-                d.centred("Cont", x, y, cells.CONT, cells.CONT)
-            reach = self.tie_half - 0.25 if net == "vss" else gates[-1] + 0.30
-            d.box("Metal1", -reach, y - BAR_LINE / 2, reach, y + BAR_LINE / 2)
-            if net == "bias_n":
-                self.bias_bars.append(y)
+    def tail_row(self, kind, bottom, rail_below, bar):
+        """One tail row with its end dummies, source straps, drain lines and
+        half of its gate bar."""
+        d = self.drawing
+        width, l, ng = TAIL_UNIT[kind]
+        finger = width / ng
+        half = activ_width(l, ng) / 2
+        device = d.device("nmos", -half + 0.34 + l / 2, bottom, width, l, ng)
+        top = device.activ.top
+        if kind != "S":
+            box = device.activ
+            self.stage_boxes += [(kind[0], db.DBox(box.left, box.bottom, 0.0, box.top)),
+                                 (kind[1], db.DBox(0.0, box.bottom, box.right, box.top))]
+        rail_y = bottom - TIE_SPACE - 0.09 if rail_below else top + TIE_SPACE + 0.09
 
-        self.array_top = top + OUTER_BAR
-        self.edge_x = half + 0.70
+        def to_rail(x):
+            strap(d, x, min(rail_y, bottom + 0.05), max(rail_y, top - 0.05))
+
+        # Sources to the rail, drains to lines along the row centre: one line
+        # across a row of stage S, one a half row for A and B, whose length
+        # keeps the tail node's capacitance, which speeds the start of a race
+        for index, x in enumerate(device.strips):
+            if index % 2 == 0:
+                to_rail(x)
+        centre = (bottom + top) / 2
+        reach = max(self.tail_strips) + cells.VIA_REACH
+        for x, letter in zip(device.strips[1::2], kind if kind != "S" else "SS"):
+            d.via1(x, centre)
+            side = 0 if kind == "S" else (1 if x > 0 else -1)
+            if kind != "S" or x < 0:
+                track(d, centre, *sorted((side * reach, side * LINE_GAP)) if side else (-reach, reach))
+                self.tail_lines[TAIL_NETS[letter]].append((side, centre))
+
+        # Gate bar, drawn with the lower row of the pair
+        if rail_below:
+            d.box("GatPoly", device.gates[0] - l / 2, bar - 0.15, device.gates[-1] + l / 2, bar + 0.15)
+            for x in device.gates:
+                d.centred("Cont", x, bar, cells.CONT, cells.CONT)
+            d.box("Metal1", device.gates[0] - 0.30, bar - BAR_LINE / 2, device.gates[-1] + 0.30, bar + BAR_LINE / 2)
+
+        # End dummies, gate and diffusions on vss
+        for sign in (-1, 1):
+            left = half + DEVICE_GAP if sign > 0 else -half - DEVICE_GAP - activ_width(TAIL_DUMMY, 1)
+            dummy_device = d.device("nmos", left + 0.34 + TAIL_DUMMY / 2, bottom, finger, TAIL_DUMMY, 1)
+            for x in dummy_device.strips:
+                to_rail(x)
+            gate_x = dummy_device.gates[0]
+            d.gate_extension(dummy_device, 0, bar)
+            if not rail_below:
+                continue
+            d.poly_contact(gate_x, bar)
+            d.box("Metal1", min(gate_x, sign * self.edge_x), bar - BAR_LINE / 2,
+                  max(gate_x, sign * self.edge_x), bar + BAR_LINE / 2)
 
     def tie_straps(self, top_rail):
         """Metal1 beside both ends of the tail rows, from the lowest tie up to
@@ -318,20 +376,24 @@ class DelayPair:
     # Columns
     # --------------------------------------------------------------------------
 
-    def column_x(self, target, width, at, avoid=(), inside=None, mirrored=False, guard=0):
+    def column_x(self, target, width, at, avoid=(), inside=None, mirrored=False, guard=0, crossing=None):
         """The free column slot nearest target (local) across a block of this
         width, in the block's own frame, so that mirrored blocks get mirrored
         columns. A mirrored column has a twin at -x on the same net. A guarded
-        column keeps guard empty slots each side, which no later column takes."""
+        column keeps guard empty slots each side, which no later column takes.
+        inside bounds |x|. A column that crosses into the strip below, as
+        mirrored ones do, also keeps clear of the columns there."""
+        crossing = mirrored if crossing is None else crossing
+        below = self.columns_below if crossing else ()
         count = int((width - 0.20) / PITCH)
         slots = sorted((0.20 + k * PITCH for k in range(count)), key=lambda x: abs(x - target))
         clear = (guard + 1) * PITCH - 0.01
 
         def free(x):
-            return all(abs(x - used) > clear for used in self.used_columns) and \
+            return all(abs(x - used) > clear for used in (*self.used_columns, *below)) and \
                 all(abs(x - kept) > PITCH - 0.01 for kept in self.kept_clear) and \
                 all(abs(x - point) > 0.45 for point in avoid) and \
-                (inside is None or inside[0] <= x <= inside[1])
+                (inside is None or inside[0] <= abs(x) <= inside[1])
 
         for local in slots:
             x = cells.snap(at(local))
@@ -397,6 +459,8 @@ class DelayPair:
                     edge = n_bottom if kind == "nmos" else p_bottom
                     device = d.device(kind, gate_x, edge, dev["w"], dev["l"], dev["ng"])
                     placed[id(dev)] = device
+                    if name in "AB" and dev["name"] != "dummy":
+                        self.stage_boxes.append((name, device.activ))
                     if dev["name"] == "dummy":
                         if kind == "nmos":
                             dummy(d, device, tie_m1[1], n_bottom - 0.35)
@@ -482,12 +546,13 @@ class DelayPair:
             net, ys = column["net"], list(column["ys"])
             for kind, y in column["extra"]:
                 if kind == "TAIL":
-                    # Every tail column runs down to the lowest drain line, so
-                    # that tail_a and tail_b carry equal Metal3.
-                    ys.append(min(min(lines) for lines in self.tail_lines.values()))
-                    for line in self.tail_lines[net]:
-                        d.via2(x, line)
-                        ys.append(line)
+                    # Every tail column runs down to the lowest drain, so that
+                    # tail_a and tail_b carry equal Metal3.
+                    ys.append(min(y for drains in self.tail_lines.values() for _, y in drains))
+                    for side, line in self.tail_lines[net]:
+                        if side * x >= 0:
+                            d.via2(x, line)
+                            ys.append(line)
                 elif kind == "TOP":
                     self.stacked_via(x, top_bar, (0.29, BAR_LINE))
                     ys.append(top_bar)
@@ -505,13 +570,15 @@ def draw(path):
     d = pair.drawing
 
     # Stage blocks
-    stage_a = Block(expand(STAGE_NMOS + RACE_NOR_NMOS, "a", "in_a"),
-                    expand(STAGE_PULL_PMOS + STAGE_PMOS + RACE_NOR_PMOS, "a", "in_a"))
-    stage_b = Block(expand(STAGE_NMOS + RACE_NOR_NMOS, "b", "in_b"),
-                    expand(STAGE_PULL_PMOS + STAGE_PMOS + RACE_NOR_PMOS, "b", "in_b"))
+    nmos = pick(STAGE_NMOS + RACE_NOR_NMOS, RACING_NMOS)
+    pmos = pick(STAGE_PULL_PMOS + STAGE_PMOS + RACE_NOR_PMOS, RACING_PMOS)
+    stage_a = Block(expand(nmos, "a", "in_a"), expand(pmos, "a", "in_a"))
+    stage_b = Block(expand(nmos, "b", "in_b"), expand(pmos, "b", "in_b"))
+    # Stage S matches nothing, so its gaps keep no dummies, which would move
+    # the strobe's timing.
     stage_s = Block(expand(BIAS_NMOS + STAGE_NMOS + STROBE_NMOS, "s", "out_s"),
                     expand(BIAS_PMOS + STAGE_PULL_PMOS + SECOND_PULL_PMOS + STAGE_PMOS + STROBE_PMOS,
-                           "s", "out_s"))
+                           "s", "out_s"), gap_dummies=False)
     half_a = BLOCK_GAP / 2 + stage_a.width
 
     # Tails
@@ -519,10 +586,25 @@ def draw(path):
 
     # Stage strips
     lower = pair.stages({"A": (stage_a, -half_a, 1), "B": (stage_b, half_a, -1)}, pair.array_top)
+
+    # Second tail columns, each mirroring the other tail's first, joined to
+    # the first on Metal4 across the lowest rows
+    first = lower["columns"][("A", "tail_a")]["xs"][0]
+    second = -first - TWIN_SHIFT
+    pair.used_columns += [second, -second]
+    rows = sorted({y for drains in pair.tail_lines.values() for _, y in drains})
+    for net, ends, y in (("tail_a", (first, second), rows[0]), ("tail_b", (-first, -second), rows[1])):
+        pair.draw_column({"net": net, "xs": [ends[1]], "ys": [], "extra": [("TAIL", None)]})
+        for x in ends:
+            d.via3(x, y + TWIN_JOIN)
+        track(d, y + TWIN_JOIN, min(ends) - cells.VIA_REACH, max(ends) + cells.VIA_REACH, layer="Metal4")
+
     centre = stage_s.width / 2
     # Columns that cross the lower strip come in mirrored twins, so that A and
     # B pass under equal Metal3.
     links = ("cascode", "rest", "bias_p", "tail_s")
+    pair.columns_below = pair.used_columns + pair.kept_clear
+    pair.used_columns, pair.kept_clear = [], []
     upper = pair.stages({"S": (stage_s, -centre, 1)}, lower["well"].top + STRIP_GAP, links)
     pair.tie_straps(lower["tie"])
     well = upper["well"]
@@ -563,7 +645,7 @@ def draw(path):
             pair.draw_column(column, bar)
 
     # Tail bias column
-    x, = pair.column_x(centre, stage_s.width, s_frame, pair.tail_strips)
+    x, = pair.column_x(centre, stage_s.width, s_frame, pair.tail_strips, crossing=True)
     for y in pair.bias_bars:
         pair.stacked_via(x, y, (0.29, BAR_LINE))
     pair.column(x, pair.bias_bars)
@@ -579,7 +661,11 @@ def draw(path):
     d.label("bias_n", "Metal1.label", 0.0, pair.bias_bars[len(pair.bias_bars) // 2])
     d.label("vdd", "Metal1.label", 0.0, lower["rails"]["NTAP"])
     d.label("vss", "Metal1.label", 0.0, lower["rails"]["PTAP"])
-    return d.write(path)
+    # Stage of each matched device, for the layout plot
+    path = d.write(path)
+    boxes = [{"stage": stage, "box": [box.left, box.bottom, box.right, box.top]} for stage, box in pair.stage_boxes]
+    path.with_suffix(".stages.json").write_text(json.dumps(boxes) + "\n")
+    return path
 
 
 if __name__ == "__main__":

@@ -21,3 +21,9 @@ layout-rules: layout
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/nand_latch.gds doc/layout_nand_latch.png
 	$(PYTHON_EXE) layout/plot.py build/gds/delay_pair.gds doc/layout_delay_pair.png
+
+.PHONY: layout-caps
+
+layout-caps: layout
+	$(SIGNOFF) extract signoff/delay_pair.toml delay_pair
+	$(PYTHON) layout/net_caps.py build/extracted/delay_pair.spice

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# plot.py    Writes doc/layout_nand_latch.png from the drawn GDS
+# plot.py    Writes a layout PNG from a drawn GDS
 # ==============================================================================
 # Run under $PYTHON_EXE after make layout: plot.py [GDS] [PNG]
 
+import json
 import sys
 from pathlib import Path
 
@@ -28,6 +29,26 @@ SHOWN = [
 ]
 SIZE = (900, 900)
 
+# Stage overlays from the drawing's .stages.json, in layers that no GDS uses
+STAGES = {"A": ((1000, 0), 0xff2020), "B": ((1001, 0), 0x2040ff)}
+
+
+def overlay(view, stages):
+    """Tints every matched device of stage A red and of stage B blue."""
+    layout = view.cellview(0).layout()
+    top = view.cellview(0).cell
+    for item in json.loads(stages.read_text()):
+        layer = layout.layer(*STAGES[item["stage"]][0])
+        top.shapes(layer).insert(db.DBox(*item["box"]))
+    for (layer, datatype), colour in STAGES.values():
+        node = lay.LayerProperties()
+        node.source = f"{layer}/{datatype}@1"
+        node.fill_color = colour
+        node.frame_color = colour
+        node.dither_pattern = 5
+        node.width = 2
+        view.insert_layer(view.end_layers(), node)
+
 
 def plot(gds, png):
     if not gds.is_file():
@@ -42,6 +63,9 @@ def plot(gds, png):
         node.frame_color = colour
         node.dither_pattern = stipple
         view.insert_layer(view.end_layers(), node)
+    stages = gds.with_suffix(".stages.json")
+    if stages.is_file():
+        overlay(view, stages)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-color", "#000000")
