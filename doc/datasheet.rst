@@ -104,7 +104,7 @@ at 1.2 V and 27 C, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V,
 =========
 
 The table gives the figures of the locked rows from the CI run of
-``signoff run signoff/entropy.toml`` at commit 8e22361, with nand_latch and
+``signoff run signoff/entropy.toml`` at commit 7176de4, with nand_latch and
 delay_pair simulated from their extracted layouts and the other blocks from
 their schematics with estimated wire loads. The model figures come from the real-number model, whose parameters
 the ``search`` bench takes from block decks at the same corner. The worst
@@ -120,12 +120,12 @@ corner is given where a row holds at every corner.
      - Source
    * - trim_reach_low
      - at least 40 ps
-     - 41.79 ps
+     - 46.49 ps
      - ff_hot
      - extracted core, ``trim``
    * - trim_reach_high
      - at least 40 ps
-     - 40.99 ps
+     - 45.94 ps
      - ff_hot
      - extracted core, ``trim``
    * - trim_monotonic
@@ -135,12 +135,12 @@ corner is given where a row holds at every corner.
      - extracted core, ``trim``
    * - trim_step
      - at most 1.0 ps
-     - 0.911 ps
+     - 0.871 ps
      - ss_cold
      - extracted core, ``trim``
    * - peak_offset
      - sigma at most 10 ps
-     - 6.14 ps
+     - 8.21 ps
      - tt, 30 seeds, clock edge at the pin's limit
      - extracted core, ``resolution``
    * - search_residual
@@ -165,8 +165,8 @@ corner is given where a row holds at every corner.
      - model against extracted core, ``search``
    * - model_peak
      - at most 1 code
-     - 1
-     - ff_hot
+     - 0
+     - all
      - model against extracted core, ``search``
    * - model_convergence
      - at most 2 codes
@@ -175,13 +175,13 @@ corner is given where a row holds at every corner.
      - model, ``search``
    * - noise_sigma (stretch)
      - at least 0.5 ps
-     - 2.20 ps, an estimate from .noise
+     - 2.18 ps, an estimate from .noise
      - ff_hot
      - extracted core, ``search`` noise deck
    * - min_entropy (stretch)
      - at least 0.5 bit
-     - 0.39 bit
-     - ss_cold
+     - 0.41 bit
+     - tt
      - model, ``search``
 
 The rows of peak_near_zero, resolution_one_step, power, the logic and the
@@ -200,14 +200,15 @@ includes the other.
      - Power
      - Conditions and source
    * - analog core, ``entropy_core``
-     - 246.0 uW (row power, at most 250 uW)
+     - 241.7 uW (row power, at most 250 uW)
      - tt, 1.2 V, iref 8.4 uA (the high end of the pin), code 64 with
-       seeded noise so that the bit changed in 44% of 100 measured cycles;
+       seeded noise so that the bit changed in 40% of 100 measured cycles;
        extracted core, ``power`` bench of the same run
    * - analog core at the nominal iref
      - 241.9 uW
-     - as above with iref 8 uA; ``signoff sim`` of the ``power`` bench,
-       outside CI (design notes 2.25)
+     - as above with iref 8 uA and the delay pair as drawn at commit
+       8e22361; ``signoff sim`` of the ``power`` bench, outside CI (design
+       notes 2.25), not rerun on the present drawing
    * - clock pin of the core
      - 30.3 fC a cycle, 7.3 uW
      - 200 MHz, 1.2 V, edge at the pin's limit, not in the row; ``power``
@@ -224,7 +225,7 @@ The core's power by block is in design notes 2.25.
 ========
 
 The curves are written by ``doc/plots.py`` from the ``search`` bench run
-folders of the three corners in the CI run at commit 8e22361, drawn blocks
+folders of the three corners in the CI run at commit 7176de4, drawn blocks
 extracted. The resolution time against D comes from a
 sweep of the latch alone over decades of D about its own peak, at tt on the
 extracted latch. It shows the peak at D_peak and an exponential flank on

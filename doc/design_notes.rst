@@ -1069,6 +1069,23 @@ and 177.1 CPU-minutes (175.9 user and 1.2 system). The ``carry`` bench took
 commit d4883c8, within the machine's spread, and 27 CPU-minutes over the
 150 CPU-minute aim, which stays in ``signoff/pending``.
 
+5.11 CI time with the redrawn delay pair
+----------------------------------------
+The CI run on a clean clone at commit 7176de4, with the delay pair of notes
+6.6 to 6.10, ended with ``SIGNOFF PASS`` on all three configurations and
+took 1662 s (27.7 minutes) of wall time and 149.4 CPU-minutes (148.5 user
+and 0.9 system), within the aims of 30 minutes and 150 CPU-minutes, so the
+item leaves ``signoff/pending``. From the time stamps of its run folders the
+``carry`` bench took 38.3 minutes, the ``trim`` bench 36.6, the ``search``
+bench 18.5 and the ``resolution`` bench 18.4, against 43.2, 42.9, 21.6 and
+23.0 at commit 658f036, and the faults check 10.8 minutes of wall time. The
+drawing did not bring that saving: its extracted netlist holds 174 devices
+against 156, and one ``resolution`` run at tt took 29.09 s of CPU time
+against 28.50 s on the drawing at commit 0c1ff8f (``signoff sim``, one core,
+side by side). The 0.6 CPU-minutes of margin lie well inside the 10 to 20%
+by which the machine's speed moves between runs (note 5.10), so a slower turn
+of the machine misses the aim again.
+
 6 Layout
 ========
 
@@ -1140,16 +1157,20 @@ A and B tails, ng=6 for S). The cell is 4459 um2.
 
 A first version took each drain to its tail's column on a short line. That
 cut the wiring of the A and B tail nodes from 24.0 to 14.3 fF and of tail_s
-from 25.9 to 16.3 fF, and stage S then raced 370 ps slower. Its starved node
-stood at 0.26 V instead of -0.18 V when edge_s fell at tt, so its pull-up
-started higher and the strobe rose 181 ps earlier. strobe_window fell to
-2.074 ns at tt and to 1.53 ns under mismatch (``signoff sim`` of the
-``resolution`` bench at tt, 30 seeds, drawn blocks extracted). A large tail
-capacitance lets the cascode draw more than the tail current at the start of
-a race. The drain lines now span half a row each, as the full-row lines did
-before, and each tail has a Metal3 column on either side of x = 0, the mirror
-image of the other tail's, the two joined on Metal4. The A and B tail nodes
-carry 24.6 fF and tail_s 21.7 fF.
+from 25.9 to 16.3 fF, and the columns of stage S, placed around those of the
+strip below, put 7.81 fF on its starved node against 6.22 fF. Stage S then
+raced 370 ps slower, its starved node stood at 0.26 V instead of -0.18 V
+when edge_s fell at tt, its pull-up started higher, and the strobe rose
+181 ps earlier. strobe_window fell to 2.074 ns at tt and to 1.53 ns under
+mismatch (``signoff sim`` of the ``resolution`` bench at tt, 30 seeds,
+drawn blocks extracted). A large tail capacitance lets the cascode draw more
+than the tail current at the start of a race. The drain lines now span half
+a row each, as the full-row lines did before, and each tail has a Metal3
+column on either side of x = 0, the mirror image of the other tail's, the
+two joined on Metal4. The A and B tail nodes carry 24.6 fF and tail_s
+21.7 fF, which brought strobe_window to 2.106 ns at tt and 2.02 ns under
+mismatch, and stage S's own column placement (note 6.7) to 2.228 ns and
+2.185 ns.
 
 6.7 Racing devices beside the axis
 ----------------------------------
@@ -1166,8 +1187,8 @@ gap of 4 um or more in a row of A or B gets a dummy against each side, so
 the PMOS groups have dummies beside them and not 11 um away. The columns of
 stage S are placed apart from those of the strip below, since only columns
 that cross into it can meet, and stage S keeps its wiring (starved_s
-6.20 fF against 6.22 fF). With one placement for both strips its starved node
-carried 7.81 fF and strobe_window under mismatch fell to 2.02 ns.
+6.20 fF against 6.22 fF, against 7.81 fF with one placement for both
+strips).
 
 6.8 Split racing devices, not kept
 ----------------------------------
@@ -1256,12 +1277,13 @@ capacitance between the two twins.
      - 6.82 fF
      - 0.00 and 0.00 fF
 
-The drawing moved peak_offset on the 30 seeds of the row from 6.14 ps (CI
-run at commit 658f036) to 8.21 ps, with resolution_one_step at 0.256 ns
-against 0.250 ns (``signoff sim`` of the ``resolution`` bench at tt, drawn
-blocks extracted). The extracted netlist lists its devices in another order,
-which redraws the mismatch sample (note 2.20). Over 90 seeds the same bench
-gave 8.38 ps on the drawing at commit 0c1ff8f and 9.03 ps on the present one,
+The drawing moved peak_offset on the 30 seeds of the row from 6.14 ps to
+8.21 ps and resolution_one_step at ss_cold from 0.837 to 0.884 ns (CI runs
+at commits 658f036 and 7176de4, drawn blocks extracted). The extracted
+netlist lists its devices in another order, which redraws the mismatch
+sample (note 2.20). Over 90 seeds, ``signoff sim`` of the ``resolution``
+bench at tt gave 8.38 ps on the drawing at commit 0c1ff8f and 9.03 ps on the
+present one,
 so the earlier 30 seeds sat low in the spread, and the new drawing is about
 8% above the old one, a gap of about the 7% uncertainty of a 90-seed sigma.
 A linear gradient across the cell, which the mismatch model does not hold,
@@ -1282,6 +1304,14 @@ at 1.150 ps after its first attempt (note 2.24), is met and leaves
 ``signoff/pending``. The cause is read from the runs and not proven: the
 tail fingers are 1.35 um wide against 1.2 um, against the DAC's 0.3 um units,
 and the starved, restoring and mid nodes carry about 1 to 2 fF less wiring.
+
+6.11 Drawing script
+-------------------
+``layout/delay_pair.py`` still places its tracks and columns with its own
+slot allocator, and with the tail array, the gap dummies and the stage
+strip's positions it has grown from 587 to 673 lines. A shorter script with
+hand-placed tracks was not written, and the three split drawings of note
+6.8 were routed by the same allocator.
 
 7 Crossings and mismatch runs
 =============================

@@ -371,10 +371,10 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        commit d4883c8. The trim bench now reads settled D in one longer run
        (R43), and the carry and resolution decks set each code without a
        reset, 18% and 12% less CPU a run. CI took 189.6 CPU-minutes at
-       commit 8e22361, 210.8 at 911e467 and 177.1 at 658f036 on a machine
-       whose speed moved by 10 to 20% between runs; the CI time stands in
-       ``signoff/pending``.
-     - The CI run's closing times line (design notes 5.9, 5.10).
+       commit 8e22361, 210.8 at 911e467 and 177.1 at 658f036, and 149.4 at
+       7176de4 in 27.7 minutes, within both aims by 0.6 CPU-minutes, on a
+       machine whose speed moved by 10 to 20% between runs.
+     - The CI run's closing times line (design notes 5.9 to 5.11).
    * - R40
      - With a fresh sigma of about three steps, the last decisions of the
        noisy search are close to a toss, so the model's search ends up to

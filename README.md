@@ -51,7 +51,7 @@ datasheet, `doc/datasheet.rst`, gives every pin.
 ## 2 Results
 
 The table below gives the figures of the CI run of `signoff run
-signoff/entropy.toml` on a clean clone at commit 8e22361, with nand_latch and
+signoff/entropy.toml` on a clean clone at commit 7176de4, with nand_latch and
 delay_pair simulated from their extracted layouts and the other blocks from
 their schematics with estimated wire loads, at tt (1.2 V, 27 C), ss_cold (ss,
 1.08 V, -40 C) and ff_hot (ff, 1.32 V, 105 C). The model rows compare the
@@ -62,72 +62,72 @@ the pins, the curves and the model's equations.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| trim_reach_low | at least 40 ps | 41.79 ps | ff_hot | met |
-| trim_reach_high | at least 40 ps | 40.99 ps | ff_hot | met, 0.99 ps of margin (design notes 2.26) |
+| trim_reach_low | at least 40 ps | 46.49 ps | ff_hot | met |
+| trim_reach_high | at least 40 ps | 45.94 ps | ff_hot | met |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.911 ps | ss_cold | met |
-| peak_offset | sigma at most 10 ps | 6.14 ps | tt, 30 seeds, clock edge at the pin's limit | met |
-| peak_near_zero | at most 1.0 ps | 0.099 ps | ss_cold | met |
-| resolution_one_step | at most 2.0 ns | 0.837 ns | ss_cold | met |
+| trim_step | at most 1.0 ps | 0.871 ps | ss_cold | met |
+| peak_offset | sigma at most 10 ps | 8.21 ps | tt, 30 seeds, clock edge at the pin's limit (9.03 ps over 90 seeds, design notes 6.9) | met |
+| peak_near_zero | at most 1.0 ps | 0.097 ps | ss_cold | met |
+| resolution_one_step | at most 2.0 ns | 0.884 ns | ss_cold | met |
 | search_residual | at most 2 codes | 1 | all corners | met |
 | function_typical | at least 200 Mb/s | 200 Mb/s | tt | met |
 | function_corners | 0 missed bits | 0 | all corners | met |
-| power | at most 250 uW | 246.0 uW | tt, iref 8.4 uA, bit toggling in 44% of cycles | met |
+| power | at most 250 uW | 241.7 uW | tt, iref 8.4 uA, bit toggling in 40% of cycles | met |
 | model_code | at most 1 code | 0 | all corners, model | met |
-| model_peak | at most 1 code | 1 | ff_hot, model | met |
+| model_peak | at most 1 code | 0 | all corners, model | met |
 | model_convergence | at most 2 codes | 2 | all corners, model, 20 seeds at four offsets | met, at the limit |
 | logic_bench | 0 failures | 0 | Icarus | met |
 | logic_reset | 0 unknown bits | 0 | Icarus | met |
 | flow_setup | at least 0 ns | 1.088 ns | slow and fast Liberty, raw_bit 4.0 ns after the edge | met |
 | flow_hold | at least 0 ns | 0.180 ns | slow and fast Liberty | met |
 | flow_violations | 0 | 0 | one route | met |
-| noise_sigma (stretch) | at least 0.5 ps | 2.20 ps, an estimate from .noise | ff_hot | met |
-| min_entropy (stretch) | at least 0.5 bit | 0.39 bit, model | ss_cold | missed, gates nothing |
+| noise_sigma (stretch) | at least 0.5 ps | 2.18 ps, an estimate from .noise | ff_hot | met |
+| min_entropy (stretch) | at least 0.5 bit | 0.41 bit, model | tt | missed, gates nothing |
 
 The project's own rows, from the same run, hold the design review's cases.
 The rows named with mismatch run the 30 fixed seeds of the sampled rows.
 
 | Row | Limit | Figure | Where | Status |
 |---|---|---|---|---|
-| tail_swing | at most 50 mV | 7.9 mV | ff_hot | met |
-| strobe_window | at least 2.1 ns | 2.208 ns | tt | met |
-| strobe_lead | at least 0.1 ns | 0.882 ns | tt | met |
-| precharge_lead | at least 0.15 ns | 0.594 ns | ff_hot | met |
-| strobe_window_mismatch | at least 2.1 ns | 2.177 ns | tt, 30 seeds | met |
-| strobe_lead_mismatch | at least 0.1 ns | 0.827 ns | tt, 30 seeds | met |
-| precharge_lead_mismatch | at least 0.15 ns | 0.638 ns | tt, 30 seeds | met |
+| tail_swing | at most 50 mV | 2.4 mV | ff_hot | met |
+| strobe_window | at least 2.1 ns | 2.228 ns | tt | met |
+| strobe_lead | at least 0.1 ns | 0.912 ns | tt | met |
+| precharge_lead | at least 0.15 ns | 0.558 ns | ff_hot | met |
+| strobe_window_mismatch | at least 2.1 ns | 2.185 ns | tt, 30 seeds | met |
+| strobe_lead_mismatch | at least 0.1 ns | 0.843 ns | tt, 30 seeds | met |
+| precharge_lead_mismatch | at least 0.15 ns | 0.585 ns | tt, 30 seeds | met |
 | code_settling | at most 0.1 ps | 0.032 ps | ss_cold | met |
 | history | at most 0.05 ps | 0.022 ps | ss_cold, without mismatch | met |
-| bit_setup | at most 4.0 ns | 3.980 ns | ss_cold, worse of the 45% and 50% duty cycles | met |
+| bit_setup | at most 4.0 ns | 3.960 ns | ss_cold, worse of the 45% and 50% duty cycles | met |
 | bias_startup | at most 10.24 us | 8.44 us | ff_hot | met |
 | sampler_bits | 0 wrong | 0 | all corners | met |
-| unit_ratio | at most 5% | 2.59% | ss_cold | met |
+| unit_ratio | at most 5% | 2.48% | ss_cold | met |
 | carry_monotonic_nominal | 0 reversals | 0 | all corners | met |
-| model_law | at most 0.25 steps | 0.154 steps | tt, nine codes | met |
+| model_law | at most 0.25 steps | 0.132 steps | ss_cold, nine codes | met |
 | logic_power | at most 10 uW | 5.33 uW | typical Liberty, routed netlist | met |
-| carry_step | at most 1.0 ps | 1.150 ps | ss_cold, 30 seeds | unmet, attempt 1 of 3, pending |
+| carry_step | at most 1.0 ps | 0.889 ps | ss_cold, 30 seeds | met (design notes 6.10) |
 | carry_monotonic | 0 reversals | 0 | tt and ss_cold, 30 seeds | met |
 
 All four planted faults are caught: the bit-5 sink at half weight by
 carry_monotonic_nominal, the latch inputs crossed at the top level by
-model_code, a substrate tie moved away in the latch layout, and a tie that
-clears the bit in `trim_search`. The drawn blocks pass their own
-configurations with DRC clean and LVS matched: nand_latch is 37.9 um2 and
-delay_pair 5310 um2. That run took 35.7 minutes of wall time and 189.6
-CPU-minutes on 8 cores. The CI run of commit 911e467, whose carry and
-resolution decks no longer parse the netlist again for each code, gave the
-same figures and took 38.3 minutes and 210.8 CPU-minutes, on a machine whose
-speed moved by 10 to 20% between runs. The CI run of commit 658f036 gave the
-same figures again and took 33.2 minutes and 177.1 CPU-minutes. All three
-miss the aims of 30 minutes and 150 CPU-minutes (design notes 5.10,
-`signoff/pending`).
+model_code, a tie that clears the bit in `trim_search`, and substrate tie
+rails drawn at half their width in the delay pair, by the kit's LU.b and by
+`layout/rules.py`. The drawn blocks pass their own configurations with DRC
+clean and LVS matched: nand_latch is 37.9 um2 and delay_pair 4459 um2, its
+three tails in one centroid and its racing devices beside the axis (design
+notes 6.6 to 6.8). The run ended with `SIGNOFF PASS` on all three
+configurations, exit 0, and took 27.7 minutes of wall time and 149.4
+CPU-minutes on 8 cores (148.5 user and 0.9 system), within the aims of 30
+minutes and 150 CPU-minutes. The margin of 0.6 CPU-minutes is well inside
+the 10 to 20% by which the machine's speed moves between runs (design notes
+5.11).
 
 ![NAND latch layout](doc/layout_nand_latch.png)
 
 ![Delay pair layout](doc/layout_delay_pair.png)
 
 The curves below are written by `doc/plots.py` from the `search` bench run
-folders of the CI run at commit 8e22361, at the three corners, drawn blocks
+folders of the CI run at commit 7176de4, at the three corners, drawn blocks
 extracted. The
 resolution time comes from a sweep of the latch alone over decades of D.
 
