@@ -76,8 +76,8 @@ After the release of rst_n, ``trim_search`` holds code 64 with done low for
 for 133 cycles, seven steps of 19. done therefore rises 4229 cycles after
 the release, and the search's clock then stops at the kit's clock-gating
 cell. The
-slowest start-up of the bias to within 1% is 9.44 us, at ss, 1.08 V and
-105 C (section 5).
+slowest start-up of the bias to within 1% is 9.55 us, at ss, 1.08 V and
+105 C (``make crossings`` at commit 7176de4, drawn blocks extracted).
 
 3 Operating conditions
 ======================

@@ -1188,7 +1188,7 @@ the PMOS groups have dummies beside them and not 11 um away. The columns of
 stage S are placed apart from those of the strip below, since only columns
 that cross into it can meet, and stage S keeps its wiring (starved_s
 6.20 fF against 6.22 fF, against 7.81 fF with one placement for both
-strips).
+strips, ``signoff extract`` of each drawing).
 
 6.8 Split racing devices, not kept
 ----------------------------------
@@ -1327,10 +1327,8 @@ feedback amplifier or self-biased block (the rest rail is a follower from a
 diode stack fed by the bias mirror), so no stability row applies. The bias
 has no loop and conducts as soon as iref flows (note 2.23), and its
 start-up from iref = 0 is the row bias_startup. The tables give the figures
-of the runs on the final netlists, with both drawn blocks extracted. The
-trim bench ran at the second rising edge (note 8.5), and the latch and
-strongarm benches ran before the bias change of note 2.23, which they do not
-hold.
+of ``make crossings`` at commit 7176de4, with both drawn blocks extracted and
+the trim bench reading settled D (note 4.11).
 
 .. list-table::
    :header-rows: 1
@@ -1341,30 +1339,30 @@ hold.
      - trim_monotonic (0)
      - tail_swing (at most 50 mV)
    * - ss, 1.08 V, 105 C
-     - 54.65 and 54.07 ps
-     - 0.918 ps
+     - 54.34 and 53.26 ps
+     - 0.956 ps
      - 0
-     - 5.57 mV
+     - 3.26 mV
    * - ff, 1.08 V, 105 C
-     - 45.99 and 45.39 ps
-     - 0.749 ps
+     - 47.34 and 46.72 ps
+     - 0.810 ps
      - 0
-     - 5.30 mV
+     - 2.05 mV
    * - ff, 1.32 V, -40 C
-     - 43.06 and 42.31 ps
-     - 0.748 ps
+     - 47.86 and 47.33 ps
+     - 0.789 ps
      - 0
-     - 5.53 mV
+     - 2.34 mV
    * - sf, 1.2 V, 27 C
-     - 43.94 and 43.25 ps
-     - 0.699 ps
+     - 45.79 and 45.21 ps
+     - 0.761 ps
      - 0
-     - 5.07 mV
+     - 2.16 mV
    * - fs, 1.2 V, 27 C
-     - 49.62 and 48.78 ps
-     - 0.849 ps
+     - 53.26 and 52.59 ps
+     - 0.875 ps
      - 0
-     - 8.04 mV
+     - 2.15 mV
 
 The second table gives the bias and the latch rows at the same crossings.
 
@@ -1378,39 +1376,39 @@ The second table gives the bias and the latch rows at the same crossings.
      - latch tau
      - sampler_bits (0)
    * - ss, 1.08 V, 105 C
-     - 0.95%
-     - 9.44 us
+     - 1.02%
+     - 9.55 us
      - 0.025 ps
      - 89.2 ps
      - 0
    * - ff, 1.08 V, 105 C
-     - 2.83%
-     - 8.37 us
+     - 2.50%
+     - 8.50 us
      - 0.018 ps
      - 40.9 ps
      - 0
    * - ff, 1.32 V, -40 C
-     - 1.79%
-     - 7.11 us
+     - 1.75%
+     - 7.18 us
      - 0.006 ps
      - 25.5 ps
      - 0
    * - sf, 1.2 V, 27 C
-     - 1.69%
-     - 8.28 us
+     - 1.66%
+     - 8.37 us
      - 0.011 ps
      - 43.9 ps
      - 0
    * - fs, 1.2 V, 27 C
-     - 2.15%
-     - 8.02 us
+     - 2.19%
+     - 8.11 us
      - 0.021 ps
      - 45.3 ps
      - 0
 
 Every block works and meets its rows at every crossing. The start-up at
-ss, 1.08 V and 105 C comes within 8% of half the wait, the closest of every
-corner and crossing run, and the largest trim step, 0.918 ps, is also
+ss, 1.08 V and 105 C comes within 7% of half the wait, the closest of every
+corner and crossing run, and the largest trim step, 0.956 ps, is also
 there.
 
 7.2 Search under mismatch

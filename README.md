@@ -34,10 +34,9 @@ has settled after reset, then stops its own clock. The design works from 1.08 to
 | entropy_model | `model/entropy_model.sv` | real-number model of the core, with `model/model_search.sv` around it |
 | estimator | `estimator/` | bias, most-common-value min-entropy and probit width of raw-bit files |
 
-The pins below set the start-up. The bias settled within 1% 9.44 us after
-iref at the slowest crossing (ss, 1.08 V, 105 C; `make crossings`, design
-notes 7.1, run before this version's changes to the bias feed, the DAC diode
-and chain S of the splitter), so trim_search waits 20.48 us before its first
+The pins below set the start-up. The bias settled within 1% 9.55 us after
+iref at the slowest crossing (ss, 1.08 V, 105 C; `make crossings` at commit
+7176de4, design notes 7.1), so trim_search waits 20.48 us before its first
 step. The
 datasheet, `doc/datasheet.rst`, gives every pin.
 
