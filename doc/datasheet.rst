@@ -84,7 +84,7 @@ slowest start-up of the bias to within 1% is 9.55 us, at ss, 1.08 V and
 
 The IP is specified over the conditions below. The sign-off corners are tt
 at 1.2 V and 27 C, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V,
-105 C). The crossings of the ranges are run outside CI (section 5).
+105 C). The crossings of the ranges are run outside CI (section 9).
 
 .. list-table::
    :header-rows: 1
@@ -320,11 +320,12 @@ The noise is an estimate from .noise, since ngspice has no transient device
 noise, and the latch's own noise is not estimated. The DAC, the bias mirror,
 the splitter and the StrongARM are schematic with estimated wire loads. The
 crossings of the ranges are run on the trim, bias, start-up, latch and
-StrongARM benches only, and were run before this version's changes to the
-bias feed, the DAC diode, chain S of the splitter and the trim bench (design
-notes 7.1). The search under mismatch is run at tt on six seeds, outside CI,
-also before those changes (design notes 7.2). The power at the nominal iref
-and the split by block come from runs outside CI (design notes 2.25). No
+StrongARM benches only, outside CI, at commit 7176de4 (design notes 7.1).
+The search under mismatch is run at tt on six seeds, outside CI, before this
+version's changes to the bias feed, the DAC diode, chain S of the splitter,
+the trim bench and the delay pair's drawing (design notes 7.2). The power at
+the nominal iref and the split by block come from runs outside CI on the
+delay pair as drawn at commit 8e22361 (design notes 2.25). No
 tracking mode, post-processor or health test of the raw stream is part of
 this IP, so D drifts with temperature and supply after the search (review
 finding R54).
