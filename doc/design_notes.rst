@@ -1299,7 +1299,8 @@ fell to 2.4 mV, since the tail nodes and the rows about them changed
 (``signoff sim`` of the ``trim`` bench at each corner, drawn blocks
 extracted). The nominal 63 to 64 carry at ss_cold fell from 0.887 to
 0.645 ps, and carry_step over the 30 seeds is 0.889 ps at ss_cold and
-0.837 ps at tt (``signoff sim`` of the ``carry`` bench), so the row, unmet
+0.837 ps at tt (``signoff sim`` of the ``carry`` bench), and 0.774 ps at
+ff_hot, which the row does not run, so the row, unmet
 at 1.150 ps after its first attempt (note 2.24), is met and leaves
 ``signoff/pending``. The cause is read from the runs and not proven: the
 tail fingers are 1.35 um wide against 1.2 um, against the DAC's 0.3 um units,
