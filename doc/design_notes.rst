@@ -1308,11 +1308,14 @@ and the starved, restoring and mid nodes carry about 1 to 2 fF less wiring.
 
 6.11 Drawing script
 -------------------
-``layout/delay_pair.py`` still places its tracks and columns with its own
-slot allocator, and with the tail array, the gap dummies and the stage
-strip's positions it has grown from 587 to 673 lines. A shorter script with
-hand-placed tracks was not written, and the three split drawings of note
-6.8 were routed by the same allocator.
+The tracks and columns of ``layout/delay_pair.py`` are now placed by hand in
+two tables: the order of the nets in each channel, and the x of each column,
+stage B mirroring stage A. They hold the placement of the slot allocator that
+drew the delay pair of the CI run at commit 7176de4, whose code is gone, and
+a layer-by-layer XOR of the two GDS files is empty, so the figures of that
+run hold for this drawing. The script is 633 lines against 587 at commit
+0c1ff8f, since the tail array, the gap dummies and the tables grew more than
+the allocator's removal saved.
 
 7 Crossings and mismatch runs
 =============================

@@ -6,7 +6,6 @@
 # stage of each matched device goes beside the GDS, for the plot.
 
 import json
-import statistics
 import sys
 from pathlib import Path
 
@@ -127,13 +126,40 @@ STROBE_PMOS = [
     ("XMfsp2",   2.0,   0.13, 1,  "edge_s",      "nor_s strobe",         "XMfsn2"),   # strobe NOR
 ]
 
-# Empty column slots kept each side of a net's Metal3 column. The starved node
-# had its column beside the dump drive's, which put 2.8 fF of a switching net
-# on it.
-GUARDED = {"starved_": 2}
+# ------------------------------------------------------------------------------
+# Tracks and columns, placed by hand
+# ------------------------------------------------------------------------------
+# Each channel lists its nets bottom up, the shared ones first. The starved,
+# restoring and mid nets sit nearest their rows. {s} is the stage letter of
+# A and B, whose drawings are mirror images.
 
-# Track order away from each row: the race-critical nets sit nearest.
-NEAR_ROW = ("starved_", "restore_", "mid_", "in_", "out_", "y_", "common_")
+TRACKS = {
+    "AB": {"ND": "rest hold_{s} tail_{s} edgen_{s} dummy_{s} common_{s} y_{s} in_{s} mid_{s} restore_{s} starved_{s}",
+           "NG": "cascode starved_{s} restore_{s} mid_{s} vss edge_{s} edgen_{s}",
+           "PG": "bias_p vss edge_{s} mid_{s} restore_{s} starved_{s}",
+           "PD": "starved_{s} restore_{s} mid_{s} in_{s} nor_{s} dummy_{s} edgen_{s} pull_{s}1"},
+    "S":  {"ND": "rest strobe edgen_s hold_s tail_s cascode rest_m rest_g vdd common_s y_s out_s mid_s restore_s "
+                 "starved_s",
+           "NG": "cascode starved_s restore_s mid_s out_s rest_g rest_m edgen_s edge_s",
+           "PG": "bias_p edge_s out_s mid_s restore_s starved_s",
+           "PD": "starved_s restore_s mid_s out_s rest_g cascode pull_s1 pull_s2 edgen_s nor_s strobe"},
+}
+
+# Metal3 column x (um) of each net that leaves one channel: stage A's, which
+# stage B mirrors, and stage S's, a pair where a column and its mirror image
+# carry the net past stages A and B, so that A and B pass under equal Metal3.
+# The starved columns keep two slots free each side: beside the dump drive's
+# column a starved node carried 2.8 fF of a switching net. The tail columns
+# stand between the drain strips of the tail rows.
+COLUMNS = {
+    "AB": {"vss": -22.16, "dummy_{s}": -22.58, "edgen_{s}": -19.64, "edge_{s}": -15.44, "tail_{s}": -15.02,
+           "starved_{s}": -5.36, "restore_{s}": -4.10, "mid_{s}": -3.26, "in_{s}": -2.00},
+    "S":  {"vdd": -24.355, "rest_g": -22.675, "rest_m": -13.015, "rest": (-6.715, 6.715), "cascode": (7.145, -7.145),
+           "bias_p": (7.985, -7.985), "tail_s": (13.445, -13.445), "starved_s": 15.965, "edgen_s": 17.225,
+           "edge_s": 18.065, "restore_s": 20.165, "mid_s": 21.005, "out_s": 23.525, "strobe": 24.365},
+}
+SUPPLY_COLUMNS = {"vdd": 11.335, "vss": 26.875}   # mirrored pairs through both strips, a free slot each side (M2.b)
+BIAS_COLUMN    = -0.835                          # bias_n through the tail rows' gate bars
 
 
 # Stage S only times the strobe, so its inverters keep the fast minimum sizes.
@@ -225,21 +251,6 @@ class Block:
         placed.append(dict(dummy_of(devices[-1]), left=left))
         return placed
 
-    def slots(self):
-        """Track order in each channel, bottom up: shared nets first, then the
-        block's own, the race-critical ones nearest the row."""
-        order = {channel: list(nets) for channel, nets in SHARED.items()}
-        own = {channel: [] for channel in SHARED}
-        for channel, net, *_ in self.terminals:
-            if channel in own and net not in order[channel] and net not in own[channel]:
-                own[channel].append(net)
-        for channel, nets in own.items():
-            rank = [next((k for k, prefix in enumerate(NEAR_ROW) if net.startswith(prefix)), len(NEAR_ROW))
-                    for net in nets]
-            nearest = [net for _, _, net in sorted(zip(rank, range(len(nets)), nets))]
-            order[channel] += nearest[::-1] if channel in ("ND", "PG") else nearest
-        return order
-
 
 # ------------------------------------------------------------------------------
 # Tail array, bottom to top
@@ -276,9 +287,6 @@ DECOUPLING = (10.0, 5.0, 4)   # w, l, ng: four 2.5 um fingers, within the stage 
 class DelayPair:
     def __init__(self):
         self.drawing = cells.Drawing("delay_pair")
-        self.used_columns = []
-        self.kept_clear = []
-        self.columns_below = []
         self.stage_boxes = []
 
     # --------------------------------------------------------------------------
@@ -295,7 +303,6 @@ class DelayPair:
         strips = {kind: [-activ_width(l, TAIL_UNIT[kind][2]) / 2 + 0.15 + index * (l + 0.38)
                          for index in range(TAIL_UNIT[kind][2] + 1)] for kind in ("AB", "S")}
         self.tail_strips = sorted(strips["AB"] + strips["S"])
-        self.tail_span = (max(strips["AB"][1::2]) + 0.45 + TWIN_SHIFT, max(strips["AB"]) - 0.45)
         self.rails = [d.tie("ptap1", -self.tie_half, 0.0, 2 * self.tie_half, TIE_HEIGHT)]
         self.tail_lines = {net: [] for net in TAIL_NETS.values()}
         self.bias_bars = []
@@ -376,34 +383,6 @@ class DelayPair:
     # Columns
     # --------------------------------------------------------------------------
 
-    def column_x(self, target, width, at, avoid=(), inside=None, mirrored=False, guard=0, crossing=None):
-        """The free column slot nearest target (local) across a block of this
-        width, in the block's own frame, so that mirrored blocks get mirrored
-        columns. A mirrored column has a twin at -x on the same net. A guarded
-        column keeps guard empty slots each side, which no later column takes.
-        inside bounds |x|. A column that crosses into the strip below, as
-        mirrored ones do, also keeps clear of the columns there."""
-        crossing = mirrored if crossing is None else crossing
-        below = self.columns_below if crossing else ()
-        count = int((width - 0.20) / PITCH)
-        slots = sorted((0.20 + k * PITCH for k in range(count)), key=lambda x: abs(x - target))
-        clear = (guard + 1) * PITCH - 0.01
-
-        def free(x):
-            return all(abs(x - used) > clear for used in (*self.used_columns, *below)) and \
-                all(abs(x - kept) > PITCH - 0.01 for kept in self.kept_clear) and \
-                all(abs(x - point) > 0.45 for point in avoid) and \
-                (inside is None or inside[0] <= abs(x) <= inside[1])
-
-        for local in slots:
-            x = cells.snap(at(local))
-            xs = [x, -x] if mirrored else [x]
-            if all(free(point) for point in xs) and not (mirrored and abs(x) < PITCH):
-                self.used_columns += xs
-                self.kept_clear += [point + k * PITCH for point in xs for k in range(-guard, guard + 1) if k]
-                return xs
-        raise RuntimeError(f"no column slot near {target:.2f}")
-
     def column(self, x, ys):
         strap(self.drawing, x, min(ys) - cells.VIA_REACH, max(ys) + cells.VIA_REACH, cells.WIRE, "Metal3")
 
@@ -415,9 +394,10 @@ class DelayPair:
     # Stage rows and channels
     # --------------------------------------------------------------------------
 
-    def stages(self, blocks, base, links=()):
+    def stages(self, blocks, base):
         d = self.drawing
-        orders = {name: block.slots() for name, (block, _, _) in blocks.items()}
+        orders = {name: {channel: nets.format(s=name.lower()).split() for channel, nets in
+                         TRACKS["S" if name == "S" else "AB"].items()} for name in blocks}
         depth = {channel: max(len(order[channel]) for order in orders.values()) for channel in SHARED}
         nmos_height = max(dev["w"] / dev["ng"] for block, _, _ in blocks.values() for dev in block.rows["nmos"])
         pmos_height = max(dev["w"] / dev["ng"] for block, _, _ in blocks.values() for dev in block.rows["pmos"])
@@ -446,6 +426,7 @@ class DelayPair:
         # Devices and their drops
         tracks, columns = {}, {}
         for name, (block, origin, side) in blocks.items():
+            table = {net.format(s=name.lower()): x for net, x in COLUMNS["S" if name == "S" else "AB"].items()}
             at = lambda x, origin=origin, side=side: origin + side * x  # noqa: E731
             order = orders[name]
             slot_y = {(channel, net): first[channel] + index * PITCH
@@ -494,12 +475,12 @@ class DelayPair:
                 key = ("shared" if net in SHARED[channel] else name, channel, net)
                 tracks.setdefault(key, {"y": y, "xs": []})["xs"].append(x)
 
-            # Columns of nets in more than one channel
+            # Columns of nets that leave one channel
             used = {}
             for channel, net, x_local, *_ in block.terminals:
                 if channel in SHARED and not (net in SHARED[channel] and name != "S"):
                     used.setdefault(net, {}).setdefault(channel, []).append(x_local)
-            for net, where in used.items():
+            for net, x in table.items():
                 extra = []
                 if net == "vss":
                     extra.append(("PTAP", rails["PTAP"]))
@@ -509,16 +490,9 @@ class DelayPair:
                     extra.append(("TAIL", None))
                 if net == "rest":
                     extra.append(("TOP", None))
-                if len(where) + len(extra) + (net in links) < 2:
-                    continue
-                points = [x for xs in where.values() for x in xs]
-                avoid, inside = (), None
-                if net in self.tail_lines:
-                    avoid, inside = self.tail_strips, self.tail_span
-                guard = GUARDED.get(next((prefix for prefix in GUARDED if net.startswith(prefix)), ""), 0)
-                xs = self.column_x(statistics.median(points), block.width, at, avoid, inside, net in links, guard)
+                xs = [cells.snap(side * point) for point in (x if isinstance(x, tuple) else (x,))]
                 columns[(name, net)] = {"net": net, "xs": xs, "ys": [], "extra": extra}
-                for channel in where:
+                for channel in used[net]:
                     key = (name, channel, net) if net not in SHARED[channel] else ("shared", channel, net)
                     tracks.setdefault(key, {"y": slot_y[(channel, net)], "xs": []})["xs"].extend(xs)
                     columns[(name, net)]["ys"].append(slot_y[(channel, net)])
@@ -591,7 +565,6 @@ def draw(path):
     # the first on Metal4 across the lowest rows
     first = lower["columns"][("A", "tail_a")]["xs"][0]
     second = -first - TWIN_SHIFT
-    pair.used_columns += [second, -second]
     rows = sorted({y for drains in pair.tail_lines.values() for _, y in drains})
     for net, ends, y in (("tail_a", (first, second), rows[0]), ("tail_b", (-first, -second), rows[1])):
         pair.draw_column({"net": net, "xs": [ends[1]], "ys": [], "extra": [("TAIL", None)]})
@@ -599,13 +572,7 @@ def draw(path):
             d.via3(x, y + TWIN_JOIN)
         track(d, y + TWIN_JOIN, min(ends) - cells.VIA_REACH, max(ends) + cells.VIA_REACH, layer="Metal4")
 
-    centre = stage_s.width / 2
-    # Columns that cross the lower strip come in mirrored twins, so that A and
-    # B pass under equal Metal3.
-    links = ("cascode", "rest", "bias_p", "tail_s")
-    pair.columns_below = pair.used_columns + pair.kept_clear
-    pair.used_columns, pair.kept_clear = [], []
-    upper = pair.stages({"S": (stage_s, -centre, 1)}, lower["well"].top + STRIP_GAP, links)
+    upper = pair.stages({"S": (stage_s, -stage_s.width / 2, 1)}, lower["well"].top + STRIP_GAP)
     pair.tie_straps(lower["tie"])
     well = upper["well"]
 
@@ -623,21 +590,15 @@ def draw(path):
     d.box("NWell", min(cap.activ.left, well.left) - 0.31, well.bottom, max(cap.activ.right, well.right) + 0.31,
           cap.activ.top + 0.31)
 
-    # Shared nets between the strips
-    s_frame = lambda local: local - centre  # noqa: E731
+    # Shared nets between the strips, and the supply columns
     lower_tracks = lower["tracks"]
     for net in ("cascode", "rest", "bias_p"):
         channel = next(channel for channel, nets in SHARED.items() if net in nets)
         upper["columns"][("S", net)]["extra"].append(("VIA2", lower_tracks[("shared", channel, net)]["y"]))
-    # The supply columns keep a free slot each side, since their rail via pads
-    # are wider than a track (M2.b).
-    span = (max(lower["well"].left, well.left) + 0.5, min(lower["well"].right, well.right) - 0.5)
-    xs = pair.column_x(0.5, stage_s.width, s_frame, inside=span, mirrored=True, guard=1)
-    pair.draw_column({"net": "vdd", "xs": xs, "ys": [],
-                      "extra": [("NTAP", lower["rails"]["NTAP"]), ("NTAP", upper["rails"]["NTAP"])]})
-    xs = pair.column_x(0.5, stage_s.width, s_frame, mirrored=True, guard=1)
-    pair.draw_column({"net": "vss", "xs": xs, "ys": [],
-                      "extra": [("PTAP", lower["rails"]["PTAP"]), ("PTAP", upper["rails"]["PTAP"])]})
+    for net, rail in (("vdd", "NTAP"), ("vss", "PTAP")):
+        x = SUPPLY_COLUMNS[net]
+        pair.draw_column({"net": net, "xs": [-x, x], "ys": [],
+                          "extra": [(rail, lower["rails"][rail]), (rail, upper["rails"][rail])]})
 
     # Columns of both strips
     for strip in (lower, upper):
@@ -645,10 +606,9 @@ def draw(path):
             pair.draw_column(column, bar)
 
     # Tail bias column
-    x, = pair.column_x(centre, stage_s.width, s_frame, pair.tail_strips, crossing=True)
     for y in pair.bias_bars:
-        pair.stacked_via(x, y, (0.29, BAR_LINE))
-    pair.column(x, pair.bias_bars)
+        pair.stacked_via(BIAS_COLUMN, y, (0.29, BAR_LINE))
+    pair.column(BIAS_COLUMN, pair.bias_bars)
 
     # Port labels
     for strip, name, channel, net in ((lower, "A", "NG", "edge_a"), (lower, "B", "NG", "edge_b"),
