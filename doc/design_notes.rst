@@ -1086,6 +1086,12 @@ side by side). The 0.6 CPU-minutes of margin lie well inside the 10 to 20%
 by which the machine's speed moves between runs (note 5.10), so a slower turn
 of the machine misses the aim again.
 
+The CI run on a clean clone at commit 8e6fff2, whose drawing script places
+the same tracks and columns by hand (note 6.11), gave every row's figure to
+the last printed digit as the run at 7176de4, ended with ``SIGNOFF PASS`` on
+all three configurations, and took 1619 s (27.0 minutes) of wall time and
+145.8 CPU-minutes (144.8 user and 0.9 system).
+
 6 Layout
 ========
 
