@@ -1159,7 +1159,12 @@ a dummy at both ends. The A and B fingers are 1.35 um wide against 1.2 um
 before, the nearest width that gives each tail two fingers in each of eight
 rows, since the finger width sets its current against the DAC's 0.3 um units
 (note 2.16). The schematic's finger counts follow the drawing (ng=16 for the
-A and B tails, ng=6 for S). The cell is 4459 um2.
+A and B tails, ng=6 for S). The cell is 4459 um2. A first trial drew the A
+and B tails as four rows of 2.7 um fingers. It was not kept, so that the
+finger width stays near the earlier one, and its own effect was not judged
+apart from the stage S change of note 6.7, which ran with it. With 1.35 um
+fingers, a drain line for each tail across every row put 89 fF on each tail
+node against 24 fF before, so the lines were cut to half rows.
 
 A first version took each drain to its tail's column on a short line. That
 cut the wiring of the A and B tail nodes from 24.0 to 14.3 fF and of tail_s

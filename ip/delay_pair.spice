@@ -25,7 +25,7 @@ XMcr    vdd         rest        vdd         vdd sg13_lv_pmos w=10u   l=5u    ng=
 * The edge drives the race switch directly, so no gate delay of its own enters
 * D. The arm switch below it cuts the path once the stage output has risen,
 * and the second dump then takes the tail current back to the rest rail.
-XMta    tail_a      bias_n      vss         vss sg13_lv_nmos w=21.6u l=9u    ng=16  $ 72 units of iref/20 for a steep ramp, 27 uA near saturation, 9 um for a fast tail node
+XMta    tail_a      bias_n      vss         vss sg13_lv_nmos w=21.6u l=9u    ng=16  $ 72 units of iref/20 for a steep ramp, 27 uA near saturation, 9 um for a fast tail node, 16 fingers of 1.35 um as drawn in A B rows
 XMka    common_a    cascode     tail_a      vss sg13_lv_nmos w=8u    l=1u    ng=1   $ wide cascode, low overdrive keeps it saturated near the trip
 XMoa    starved_a   edge_a      y_a         vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ race switch, wide for a fast turn-on and a small drop near the trip
 XMpa    y_a         mid_a       common_a    vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ arm, as wide as the race switch for a small drop
@@ -71,7 +71,7 @@ XMqbp   in_b        mid_b       vdd         vdd sg13_lv_pmos w=3u    l=0.13u ng=
 * ------------------------------------------------------------------------------
 * Only the pull-up timing of stage S matters, so its tail runs at a quarter
 * of the current of A and B.
-XMts    tail_s      bias_n      vss         vss sg13_lv_nmos w=5.4u  l=9u    ng=6   $ 18 tail units, discharges stage S well before the clock falls
+XMts    tail_s      bias_n      vss         vss sg13_lv_nmos w=5.4u  l=9u    ng=6   $ 18 tail units, discharges stage S well before the clock falls, 6 fingers of 0.9 um as drawn
 XMks    common_s    cascode     tail_s      vss sg13_lv_nmos w=8u    l=1u    ng=1   $ as stage A
 XMos    starved_s   edge_s      y_s         vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A
 XMps    y_s         mid_s       common_s    vss sg13_lv_nmos w=4u    l=0.13u ng=1   $ as stage A
