@@ -1074,8 +1074,7 @@ commit d4883c8, within the machine's spread, and 27 CPU-minutes over the
 The CI run on a clean clone at commit 7176de4, with the delay pair of notes
 6.6 to 6.10, ended with ``SIGNOFF PASS`` on all three configurations and
 took 1662 s (27.7 minutes) of wall time and 149.4 CPU-minutes (148.5 user
-and 0.9 system), within the aims of 30 minutes and 150 CPU-minutes, so the
-item leaves ``signoff/pending``. From the time stamps of its run folders the
+and 0.9 system), within the aims of 30 minutes and 150 CPU-minutes. From the time stamps of its run folders the
 ``carry`` bench took 38.3 minutes, the ``trim`` bench 36.6, the ``search``
 bench 18.5 and the ``resolution`` bench 18.4, against 43.2, 42.9, 21.6 and
 23.0 at commit 658f036, and the faults check 10.8 minutes of wall time. The
@@ -1090,7 +1089,14 @@ The CI run on a clean clone at commit 8e6fff2, whose drawing script places
 the same tracks and columns by hand (note 6.11), gave every row's figure to
 the last printed digit as the run at 7176de4, ended with ``SIGNOFF PASS`` on
 all three configurations, and took 1619 s (27.0 minutes) of wall time and
-145.8 CPU-minutes (144.8 user and 0.9 system).
+145.8 CPU-minutes (144.8 user and 0.9 system). The last run, at commit
+3b6e819, which changed only comments, the pending list's text and the notes,
+gave the same figures again and took 1711 s (28.5 minutes) and 151.9
+CPU-minutes (150.9 user and 1.0 system), over the aim, with the ``carry``,
+``trim``, ``search`` and ``resolution`` benches at 38.2, 37.1, 18.9 and
+18.7 minutes. Three runs of the same drawing thus spread over 6 CPU-minutes
+about the 150 CPU-minute aim, which has no margin, and the CI time stands in
+``signoff/pending`` again.
 
 6 Layout
 ========
