@@ -46,7 +46,7 @@ The table lists the pins of ``entropy_core`` and ``trim_search``.
      - input
      - current
      - 8 uA +/-5% into the pin from vdd, applied no later than the
-       release of rst_n
+       release of rst_n; section 3 gives the trim step with iref 5% low
    * - clk
      - input
      - digital
@@ -96,7 +96,8 @@ at 1.2 V and 27 C, ss_cold (ss, 1.08 V, -40 C) and ff_hot (ff, 1.32 V,
    * - Temperature
      - -40 to 105 C
    * - Reference current iref
-     - 8 uA +/-5%
+     - 8 uA +/-5%. The trim rows are run at 8 uA. With iref 5% low the trim
+       step fails its 1.0 ps limit at ss, 1.08 V and 105 C.
    * - Clock
      - 200 MHz, duty cycle 45 to 50%, 10 to 90% transition at most 100 ps
 
@@ -136,7 +137,8 @@ corner is given where a row holds at every corner.
    * - trim_step
      - at most 1.0 ps
      - 0.871 ps
-     - ss_cold
+     - ss_cold; the worst over the stated ranges is 0.956 ps at ss,
+       1.08 V, 105 C (``make crossings``, extracted, iref 8 uA)
      - extracted core, ``trim``
    * - peak_offset
      - sigma at most 10 ps

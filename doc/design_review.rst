@@ -14,7 +14,8 @@ against the requirements and the changed plan. The closing of the carry and
 unit-ratio rows, the model stage and its CPU time added R37 to R40, found in
 the runs named with them. A review of the netlists, benches, layout, model
 and flow once the drawn core and the model ran in CI added R41 to R56 and
-R65. R49 to R51 were then taken up in the layout. Part of R49, the split
+R65. R49 to R51 were then taken up in the layout. R66 came from a run at
+iref 7.6 uA outside the project's benches. Part of R49, the split
 of the racing devices, and R54, on drift after the search, stand in
 ``signoff/pending``. R57 to R64 came from a review of the plan for a
 tracking mode and health tests, which are not built. The table below gives the
@@ -610,3 +611,9 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
      - Not done: the power bench holds one code and moves D with seeded
        noise (R41).
      - Row power; its toggle fraction.
+   * - R66
+     - iref 5% low gives 1.06 ps steps at ss, 1.08 V, 105 C; documents
+       claimed +/-5% and 0.871 ps worst.
+     - misstates trim_step in use
+     - Datasheet section 3 and the iref pins state it; tables give 0.956 ps.
+     - ``make crossings`` at 8 uA only.

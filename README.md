@@ -42,7 +42,7 @@ datasheet, `doc/datasheet.rst`, gives every pin.
 
 | Pin | Requirement |
 |---|---|
-| iref | 8 uA +/-5%, applied no later than the release of rst_n. |
+| iref | 8 uA +/-5%, applied no later than the release of rst_n. With iref 5% low the trim step fails its 1.0 ps limit at ss, 1.08 V and 105 C. |
 | rst_n | Asynchronous and active low. After its release trim_search holds code 64 with done low for 4096 clock cycles (20.48 us) and then searches, so done rises 4229 cycles after the release. |
 | clk | 200 MHz, duty cycle 45 to 50% at mid-level, 10 to 90% transition at most 100 ps, running from the release of rst_n. The core takes 30.3 fC a cycle from the pin, 7.3 uW at 200 MHz and 1.2 V (`power` bench, tt). |
 | bit | Valid 4.0 ns after the rising clock edge; trim_search registers it on the next edge. |
@@ -64,7 +64,7 @@ the pins, the curves and the model's equations.
 | trim_reach_low | at least 40 ps | 46.49 ps | ff_hot | met |
 | trim_reach_high | at least 40 ps | 45.94 ps | ff_hot | met |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.871 ps | ss_cold | met |
+| trim_step | at most 1.0 ps | 0.871 ps | ss_cold; the worst over the stated ranges is 0.956 ps at ss, 1.08 V, 105 C (`make crossings`, extracted, iref 8 uA) | met |
 | peak_offset | sigma at most 10 ps | 8.21 ps | tt, 30 seeds, clock edge at the pin's limit (9.03 ps over 90 seeds, design notes 6.9) | met |
 | peak_near_zero | at most 1.0 ps | 0.097 ps | ss_cold | met |
 | resolution_one_step | at most 2.0 ns | 0.884 ns | ss_cold | met |
