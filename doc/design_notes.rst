@@ -619,7 +619,7 @@ and ff_hot against the new share of iref/336 (schematic). The carry steps
 grow with the unit, so carry_step, already unmet, grows by about 5% too.
 
 2.27 Bit setup after the pull-up bias cut
-----------------------------------------
+-----------------------------------------
 With the cut of note 2.25 and the clock at the pin's slowest edge, the
 ``search`` bench at ss_cold gave bit_setup 4.032 ns against 4.0 ns (``signoff
 sim`` of the ``search`` bench, drawn blocks extracted). The strobe rises when
@@ -1094,9 +1094,12 @@ all three configurations, and took 1619 s (27.0 minutes) of wall time and
 gave the same figures again and took 1711 s (28.5 minutes) and 151.9
 CPU-minutes (150.9 user and 1.0 system), over the aim, with the ``carry``,
 ``trim``, ``search`` and ``resolution`` benches at 38.2, 37.1, 18.9 and
-18.7 minutes. Three runs of the same drawing thus spread over 6 CPU-minutes
-about the 150 CPU-minute aim, which has no margin, and the CI time stands in
-``signoff/pending`` again.
+18.7 minutes. The run at commit bc4ecda, which changed only the datasheet,
+the README and the review table, gave the same figures again and took
+2001 s (33.4 minutes) and 170.7 CPU-minutes (169.4 user and 1.3 system),
+over both aims. Four runs of the same drawing thus spread from 145.8 to
+170.7 CPU-minutes about the 150 CPU-minute aim, which has no margin, and the
+CI time stands in ``signoff/pending``.
 
 6 Layout
 ========

@@ -373,8 +373,9 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        (R43), and the carry and resolution decks set each code without a
        reset, 18% and 12% less CPU a run. CI took 189.6 CPU-minutes at
        commit 8e22361, 210.8 at 911e467 and 177.1 at 658f036, and 149.4 at
-       7176de4 in 27.7 minutes, 145.8 at 8e6fff2 and 151.9 at 3b6e819
-       with the same figures, on a machine whose speed moved by 10 to 20%
+       7176de4 in 27.7 minutes, 145.8 at 8e6fff2, 151.9 at 3b6e819 and
+       170.7 at bc4ecda in 33.4 minutes with the same figures, on a
+       machine whose speed moved by 10 to 20%
        between runs; the CI time stands in ``signoff/pending``.
      - The CI run's closing times line (design notes 5.9 to 5.11).
    * - R40

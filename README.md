@@ -116,13 +116,12 @@ clean and LVS matched: nand_latch is 37.9 um2 and delay_pair 4459 um2, its
 three tails in one centroid and its racing devices beside the axis (design
 notes 6.6 to 6.8). The run ended with `SIGNOFF PASS` on all three
 configurations, exit 0, and took 27.7 minutes of wall time and 149.4
-CPU-minutes on 8 cores (148.5 user and 0.9 system), within the aims of 30
-minutes and 150 CPU-minutes. The CI runs of commits 8e6fff2, whose drawing
-script places the same tracks by hand, and 3b6e819, which changed only
-comments and text, gave the same figures and took 27.0 minutes and 145.8
-CPU-minutes, and 28.5 minutes and 151.9 CPU-minutes, over the aim. The
-10 to 20% by which the machine's speed moves between runs decides the CPU
-aim, which stays in `signoff/pending` (design notes 5.11).
+CPU-minutes on 8 cores. The CI runs of commits 8e6fff2, whose drawing
+script places the same tracks by hand, and of 3b6e819 and bc4ecda, which
+changed only comments and text, gave the same figures and took 27.0, 28.5
+and 33.4 minutes and 145.8, 151.9 and 170.7 CPU-minutes. The last two are
+over the aim of 150 CPU-minutes, and the last also over the 30 minutes, so
+the CI time stays in `signoff/pending` (design notes 5.11).
 
 ![NAND latch layout](doc/layout_nand_latch.png)
 
