@@ -138,7 +138,7 @@ corner is given where a row holds at every corner.
      - at most 1.0 ps
      - 0.871 ps
      - ss_cold; the worst over the stated ranges is 0.956 ps at ss,
-       1.08 V, 105 C (``make crossings``, extracted, iref 8 uA)
+       1.08 V, 105 C (``make crossings`` at 7176de4, extracted, iref 8 uA)
      - extracted core, ``trim``
    * - peak_offset
      - sigma at most 10 ps

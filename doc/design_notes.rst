@@ -1097,9 +1097,11 @@ CPU-minutes (150.9 user and 1.0 system), over the aim, with the ``carry``,
 18.7 minutes. The run at commit bc4ecda, which changed only the datasheet,
 the README and the review table, gave the same figures again and took
 2001 s (33.4 minutes) and 170.7 CPU-minutes (169.4 user and 1.3 system),
-over both aims. Four runs of the same drawing thus spread from 145.8 to
-170.7 CPU-minutes about the 150 CPU-minute aim, which has no margin, and the
-CI time stands in ``signoff/pending``.
+over both aims, and the run at commit 0f3127a, which recorded that run,
+gave the same figures and took 2013.6 s (33.6 minutes) and 183.1
+CPU-minutes (181.8 user and 1.3 system). Five runs of the same drawing thus
+spread from 145.8 to 183.1 CPU-minutes about the 150 CPU-minute aim, which
+has no margin, and the CI time stands in ``signoff/pending``.
 
 6 Layout
 ========

@@ -14,8 +14,8 @@ against the requirements and the changed plan. The closing of the carry and
 unit-ratio rows, the model stage and its CPU time added R37 to R40, found in
 the runs named with them. A review of the netlists, benches, layout, model
 and flow once the drawn core and the model ran in CI added R41 to R56 and
-R65. R49 to R51 were then taken up in the layout. R66 came from a run at
-iref 7.6 uA outside the project's benches. Part of R49, the split
+R65. R49 to R51 were then taken up in the layout. R66 came from a schematic run
+of the trim deck at iref 7.6 uA outside the project's benches. Part of R49, the split
 of the racing devices, and R54, on drift after the search, stand in
 ``signoff/pending``. R57 to R64 came from a review of the plan for a
 tracking mode and health tests, which are not built. The table below gives the
@@ -374,9 +374,9 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        reset, 18% and 12% less CPU a run. CI took 189.6 CPU-minutes at
        commit 8e22361, 210.8 at 911e467 and 177.1 at 658f036, and 149.4 at
        7176de4 in 27.7 minutes, 145.8 at 8e6fff2, 151.9 at 3b6e819 and
-       170.7 at bc4ecda in 33.4 minutes with the same figures, on a
-       machine whose speed moved by 10 to 20%
-       between runs; the CI time stands in ``signoff/pending``.
+       170.7 at bc4ecda in 33.4 minutes and 183.1 at 0f3127a in 33.6
+       minutes with the same figures, so the machine's speed moved by up
+       to 26% between runs; the CI time stands in ``signoff/pending``.
      - The CI run's closing times line (design notes 5.9 to 5.11).
    * - R40
      - With a fresh sigma of about three steps, the last decisions of the
@@ -613,8 +613,8 @@ of the project's own configuration is named as ``BENCH.FIGURE``.
        noise (R41).
      - Row power; its toggle fraction.
    * - R66
-     - iref 5% low gives 1.06 ps steps at ss, 1.08 V, 105 C; documents
-       claimed +/-5% and 0.871 ps worst.
+     - iref 5% low gives 1.06 ps steps at ss, 1.08 V, 105 C (schematic);
+       documents claimed +/-5% and 0.871 ps worst.
      - misstates trim_step in use
      - Datasheet section 3 and the iref pins state it; tables give 0.956 ps.
      - ``make crossings`` at 8 uA only.

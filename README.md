@@ -64,7 +64,7 @@ the pins, the curves and the model's equations.
 | trim_reach_low | at least 40 ps | 46.49 ps | ff_hot | met |
 | trim_reach_high | at least 40 ps | 45.94 ps | ff_hot | met |
 | trim_monotonic | 0 reversals | 0 | all corners | met |
-| trim_step | at most 1.0 ps | 0.871 ps | ss_cold; the worst over the stated ranges is 0.956 ps at ss, 1.08 V, 105 C (`make crossings`, extracted, iref 8 uA) | met |
+| trim_step | at most 1.0 ps | 0.871 ps | ss_cold; the worst over the stated ranges is 0.956 ps at ss, 1.08 V, 105 C (`make crossings` at 7176de4, extracted, iref 8 uA) | met |
 | peak_offset | sigma at most 10 ps | 8.21 ps | tt, 30 seeds, clock edge at the pin's limit (9.03 ps over 90 seeds, design notes 6.9) | met |
 | peak_near_zero | at most 1.0 ps | 0.097 ps | ss_cold | met |
 | resolution_one_step | at most 2.0 ns | 0.884 ns | ss_cold | met |
@@ -117,11 +117,12 @@ three tails in one centroid and its racing devices beside the axis (design
 notes 6.6 to 6.8). The run ended with `SIGNOFF PASS` on all three
 configurations, exit 0, and took 27.7 minutes of wall time and 149.4
 CPU-minutes on 8 cores. The CI runs of commits 8e6fff2, whose drawing
-script places the same tracks by hand, and of 3b6e819 and bc4ecda, which
-changed only comments and text, gave the same figures and took 27.0, 28.5
-and 33.4 minutes and 145.8, 151.9 and 170.7 CPU-minutes. The last two are
-over the aim of 150 CPU-minutes, and the last also over the 30 minutes, so
-the CI time stays in `signoff/pending` (design notes 5.11).
+script places the same tracks by hand, and of 3b6e819, bc4ecda and 0f3127a,
+which changed only comments and text, gave the same figures and took 27.0,
+28.5, 33.4 and 33.6 minutes and 145.8, 151.9, 170.7 and 183.1 CPU-minutes.
+The last three are over the aim of 150 CPU-minutes, and the last two also
+over the 30 minutes, so the CI time stays in `signoff/pending` (design
+notes 5.11).
 
 ![NAND latch layout](doc/layout_nand_latch.png)
 
